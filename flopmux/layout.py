@@ -1,0 +1,254 @@
+"""Layout generator for row cells: diffusion islands of contact columns and gates, routed on li1.
+
+A cell's layout source (cells/<family>/layout.py) describes islands, gate contacts and pins with
+this small API; the generator draws every shape from flopmux.template and writes GDS with klayout.db.
+Rules it cannot meet (li1 spacing in the gap band, pins without two met1 track hits, a gate contact
+touching a gate of another net) raise LayoutError naming the cell: no half-drawn cell is written.
+"""
+from __future__ import annotations
+from dataclasses import dataclass, field
+import math
+from . import template as T
+
+RAILS = ("VGND", "VPWR")
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Island:
+    x0: float                      # x of the first contact column
+    cols: list                     # [(n_net, p_net), ...]
+    gates: list                    # [net, ...] len(cols)-1
+    wn: float
+    wp: float
+
+    def col_x(self, i):
+        return T.snap(self.x0 + i * T.COL_PITCH)
+
+    def gate_x(self, i):
+        return T.snap(self.x0 + i * T.COL_PITCH + T.COL_PITCH / 2)
+
+
+@dataclass
+class Cell:
+    name: str                      # full name, flopmux__inv_1
+    sites: int
+    islands: list = field(default_factory=list)
+    pads: list = field(default_factory=list)       # (x, net)
+    pins: dict = field(default_factory=dict)       # net -> direction
+    shapes: dict = field(default_factory=dict)     # layer -> [rects]
+    nets: dict = field(default_factory=dict)       # li1 rect index -> net (for pins)
+    pin_rects: dict = field(default_factory=dict)  # net -> [rects]
+    access: dict = field(default_factory=dict)     # net -> li1 rects meant for router access
+    extra: list = field(default_factory=list)      # explicit li1 rects (net, rect)
+
+    @property
+    def width(self):
+        return T.snap(self.sites * T.SITE_W)
+
+    def island(self, x0, cols, gates, wn, wp):
+        if len(gates) != len(cols) - 1:
+            raise LayoutError(f"{self.name}: island needs len(gates) == len(cols)-1")
+        self.islands.append(Island(x0, cols, gates, wn, wp))
+
+    def pad(self, x, net):
+        self.pads.append((T.snap(x), net))
+
+    def li(self, net, x0, y0, x1, y1):
+        """An explicit li1 access shape for a net (e.g. to give a pin its second track hit)."""
+        self.extra.append((net, (x0, y0, x1, y1)))
+
+    def pin(self, net, direction):
+        self.pins[net] = direction
+
+    # ------------------------------------------------------------------ drawing
+    def add(self, layer, x0, y0, x1, y1, net=None):
+        r = (T.snap(min(x0, x1)), T.snap(min(y0, y1)), T.snap(max(x0, x1)), T.snap(max(y0, y1)))
+        self.shapes.setdefault(layer, []).append(r)
+        if net is not None:
+            self.nets.setdefault(net, []).append(r) if layer == "li1" else None
+        return r
+
+    def draw(self):
+        W = self.width
+        H = T.ROW_H
+        err = lambda m: LayoutError(f"{self.name}: layout: {m}")
+        # frame, wells, implants, rails
+        self.add("prBoundary", 0, 0, W, H)
+        self.add("areaid.sc", 0, 0, W, H)
+        self.add("nwell", -T.NWELL_X_EXT, T.NWELL_Y[0], W + T.NWELL_X_EXT, T.NWELL_Y[1])
+        self.add("nsdm", 0, T.NSDM_Y[0], W, T.NSDM_Y[1])
+        self.add("psdm", 0, T.PSDM_Y[0], W, T.PSDM_Y[1])
+        self.add("hvtp", 0, T.HVTP_Y[0], W, T.HVTP_Y[1])
+        self.add("npc", 0, T.NPC_Y[0], W, T.NPC_Y[1])
+        for net, yc in (("VGND", 0.0), ("VPWR", H)):
+            self.add("met1", 0, yc - T.M1_RAIL_HALF, W, yc + T.M1_RAIL_HALF)
+            self.add("li1", 0, yc - T.LI_RAIL_HALF, W, yc + T.LI_RAIL_HALF, net)
+            for k in range(self.sites):
+                xc = T.RAIL_MCON_PITCH / 2 + k * T.RAIL_MCON_PITCH
+                self.add("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+        gap_feats = {}       # net -> list of (x0, x1) extents in the band
+        for isl in self.islands:
+            self._draw_island(isl, gap_feats, err)
+        # gate contacts
+        for x, net in self.pads:
+            touched = []
+            for isl in self.islands:
+                for i, g in enumerate(isl.gates):
+                    gx = isl.gate_x(i)
+                    if abs(gx - x) < 0.165 + 0.075 - 1e-9:
+                        touched.append(g)
+            if not touched or any(g != net for g in touched):
+                raise err(f"gate contact for {net} at x={x} touches gates {touched}")
+            self.add("poly", x - 0.165, T.POLY_PAD_Y[0], x + 0.165, T.POLY_PAD_Y[1])
+            self.add("licon1", x - 0.085, T.PC_Y[0], x + 0.085, T.PC_Y[1])
+            gap_feats.setdefault(net, []).append((x - 0.165, x + 0.165))
+        for net, r in self.extra:
+            self.access.setdefault(net, []).append(self.add("li1", *r, net))
+        # band segments, one per net, then pin extension to reach two met1 tracks
+        segs = {n: [min(a for a, _ in v), max(b for _, b in v)] for n, v in gap_feats.items() if n not in RAILS}
+        order = sorted(segs, key=lambda n: segs[n][0])
+        for a, b in zip(order, order[1:]):
+            if segs[b][0] - segs[a][1] < T.LI_SP - 1e-9:
+                raise err(f"li1 band segments of {a} and {b} closer than {T.LI_SP}")
+        for idx, n in enumerate(order):
+            if n in self.pins:
+                lo = segs[order[idx - 1]][1] + T.LI_SP if idx > 0 else T.EDGE_LI
+                hi = segs[order[idx + 1]][0] - T.LI_SP if idx + 1 < len(order) else W - T.EDGE_LI
+                self._extend_for_tracks(n, segs[n], lo, hi, self.access.get(n, []))
+        for n in order:
+            r = self.add("li1", segs[n][0], T.BAND_Y[0], segs[n][1], T.BAND_Y[1], n)
+            if n in self.pins:
+                self.pin_rects.setdefault(n, []).append(r)
+        for n in self.pins:
+            self.pin_rects.setdefault(n, []).extend(self.access.get(n, []))
+        for n in self.pins:
+            if n not in self.pin_rects:
+                raise err(f"pin {n} has no li1 band shape")
+            hits = T.track_hits(self.pin_rects[n])
+            if len(hits) < 2:
+                raise err(f"pin {n} has {len(hits)} met1 track hits (< 2)")
+        # labels
+        self.labels = [(n, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for n, rs in self.pin_rects.items() for r in rs[:1]]
+        return self
+
+    def _extend_for_tracks(self, net, seg, lo, hi, others):
+        if len(T.track_hits([(seg[0], T.BAND_Y[0], seg[1], T.BAND_Y[1])] + others)) >= 2:
+            return
+        # try growing to the right, then to the left, then both, by whole tracks
+        cands = []
+        for left in (0, 1, 2):
+            for right in (0, 1, 2):
+                a = seg[0] - left * T.M1_PITCH
+                b = seg[1] + right * T.M1_PITCH
+                # snap ends to cover the mcon of the next track exactly
+                xs = [p[0] for p in T.track_points(max(a, lo), T.BAND_Y[0], min(b, hi), T.BAND_Y[1])]
+                na, nb = seg[0], seg[1]
+                for x in xs:
+                    if x - 0.085 >= lo - 1e-9 and x + 0.085 <= hi + 1e-9:
+                        na, nb = min(na, x - 0.085), max(nb, x + 0.085)
+                n = len(T.track_hits([(na, T.BAND_Y[0], nb, T.BAND_Y[1])] + others))
+                if n >= 2:
+                    cands.append(((nb - na), na, nb))
+        if cands:
+            _, seg[0], seg[1] = min(cands)
+
+    def _draw_island(self, isl, gap_feats, err):
+        nb, nt = T.NDIFF_BOT, T.snap(T.NDIFF_BOT + isl.wn)
+        pb, pt = T.PDIFF_BOT, T.snap(T.PDIFF_BOT + isl.wp)
+        if nt > T.NDIFF_TOP_MAX + 1e-9 or pt > T.PDIFF_TOP_MAX + 1e-9:
+            raise err("device width exceeds the row")
+        xl = isl.col_x(0) - 0.085 - T.DIFF_ENC_END
+        xr = isl.col_x(len(isl.cols) - 1) + 0.085 + T.DIFF_ENC_END
+        if xl < 0.135 - 1e-9 or xr > self.width - 0.135 + 1e-9:
+            raise err("diffusion too close to the cell edge")
+        self.add("diff", xl, nb, xr, nt)
+        self.add("diff", xl, pb, xr, pt)
+        for i, g in enumerate(isl.gates):
+            gx = isl.gate_x(i)
+            self.add("poly", gx - 0.075, nb - T.POLY_EXT, gx + 0.075, pt + T.POLY_EXT)
+            if i + 1 < len(isl.gates) and isl.gates[i + 1] == g:   # join same-net gates in the gap
+                self.add("poly", gx, T.POLY_PAD_Y[0], isl.gate_x(i + 1), T.POLY_PAD_Y[1])
+        # cuts: non-rail strips are 0.33 wide (li.5 met in x), so they may start 0.17 above the li1 rails
+        ncuts = self._cuts(max(nb + T.DIFF_ENC_SIDE, T.LI_RAIL_HALF + T.LI_SP), nt - 0.07, top_down=True)
+        pcuts = self._cuts(pb + T.DIFF_ENC_SIDE, min(pt - T.DIFF_ENC_SIDE, T.ROW_H - T.LI_RAIL_HALF - T.LI_SP), top_down=False)
+        if not ncuts or not pcuts:
+            raise err("device too narrow for a diffusion contact")
+        for i, (nn, pn) in enumerate(isl.cols):
+            x = isl.col_x(i)
+            for y0 in ncuts + pcuts:
+                self.add("licon1", x - 0.085, y0, x + 0.085, y0 + T.CUT)
+            n_lo, n_hi = ncuts[-1], ncuts[0] + T.CUT
+            p_lo, p_hi = pcuts[0], pcuts[-1] + T.CUT
+            wide = 0.085 + T.LI_ENC_DIR
+            if nn == "VGND":
+                self.add("li1", x - 0.085, 0, x + 0.085, n_hi + T.LI_ENC_DIR, nn)
+            elif nn:
+                self.access.setdefault(nn, []).append(self.add("li1", x - wide, n_lo, x + wide, n_hi, nn))
+            if pn == "VPWR":
+                self.add("li1", x - 0.085, p_lo - T.LI_ENC_DIR, x + 0.085, T.ROW_H, pn)
+            elif pn:
+                self.access.setdefault(pn, []).append(self.add("li1", x - wide, p_lo, x + wide, p_hi, pn))
+            if nn == pn and nn not in RAILS:
+                self.add("li1", x - 0.085, n_lo, x + 0.085, p_hi, nn)
+                gap_feats.setdefault(nn, []).append((x - 0.085, x + 0.085))
+                continue
+            if nn and nn not in RAILS and self._needs_band(nn, isl, i):
+                self.add("li1", x - 0.085, n_lo, x + 0.085, T.BAND_Y[1], nn)
+                gap_feats.setdefault(nn, []).append((x - 0.085, x + 0.085))
+            if pn and pn not in RAILS and self._needs_band(pn, isl, i):
+                self.add("li1", x - 0.085, T.BAND_Y[0], x + 0.085, p_hi, pn)
+                gap_feats.setdefault(pn, []).append((x - 0.085, x + 0.085))
+
+    def _needs_band(self, net, isl, i):
+        """A single-row column net joins the band when the net also appears elsewhere (a pad, another column)."""
+        count = sum(1 for _, n in self.pads if n == net)
+        for j in self.islands:
+            for k, (a, b) in enumerate(j.cols):
+                if (j is not isl or k != i) and net in (a, b):
+                    count += 1
+        return count > 0
+
+    @staticmethod
+    def _cuts(lo, hi, top_down):
+        n = int(math.floor((hi - lo + T.CUT_SP) / (T.CUT + T.CUT_SP) + 1e-9))
+        if n <= 0:
+            return []
+        if top_down:
+            return sorted(T.snap(hi - T.CUT - k * (T.CUT + T.CUT_SP)) for k in range(n))[::-1]
+        return [T.snap(lo + k * (T.CUT + T.CUT_SP)) for k in range(n)]
+
+    # ------------------------------------------------------------------ output
+    def write_gds(self, path):
+        import klayout.db as db
+        ly = db.Layout()
+        ly.dbu = 0.001
+        top = ly.create_cell(self.name)
+        for layer, rects in self.shapes.items():
+            li = ly.layer(*T.L[layer])
+            reg = db.Region()
+            for r in rects:
+                reg.insert(db.Box(*(int(round(v * 1000)) for v in r)))
+            reg.merge()
+            top.shapes(li).insert(reg)
+        def text(layer, s, x, y):
+            top.shapes(ly.layer(*T.L[layer])).insert(db.Text(s, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+        for n, rs in self.pin_rects.items():
+            for r in rs:
+                top.shapes(ly.layer(*T.L["li1.pin"])).insert(db.Box(*(int(round(v * 1000)) for v in r)))
+        for n, x, y in self.labels:
+            text("li1.label", n, x, y)
+        for net, yc in (("VGND", 0.0), ("VPWR", T.ROW_H)):
+            top.shapes(ly.layer(*T.L["met1.pin"])).insert(
+                db.Box(0, int((yc - T.M1_RAIL_HALF) * 1000), int(self.width * 1000), int((yc + T.M1_RAIL_HALF) * 1000)))
+            text("met1.label", net, self.width / 2, yc)
+        text("nwell.label", "VPB", self.width / 2, T.ROW_H)
+        top.shapes(ly.layer(*T.L["nwell.pin"])).insert(db.Box(0, int(2.635 * 1000), int(self.width * 1000), int(2.805 * 1000)))
+        text("pwell.label", "VNB", self.width / 2, 0.0)
+        top.shapes(ly.layer(*T.L["pwell.pin"])).insert(db.Box(0, -85, int(self.width * 1000), 85))
+        opt = db.SaveLayoutOptions()
+        opt.write_context_info = False
+        ly.write(str(path), opt)

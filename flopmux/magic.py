@@ -1,0 +1,74 @@
+"""Magic 8.3 wrapper: DRC counts and extraction from GDS, structured results."""
+from __future__ import annotations
+import re
+from pathlib import Path
+from .tools import run, MAGICRC, ToolError
+
+
+def _magic(script: str, workdir: Path, cell, step, timeout=600):
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    tcl = workdir / f"{step}.tcl"
+    tcl.write_text(script + "\nquit -noprompt\n")
+    p = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl.resolve())], cell, step,
+            cwd=str(workdir.resolve()), timeout=timeout, check=False)
+    return p
+
+
+def drc(gds: Path, top: str, workdir: Path, cell=None):
+    """Full-style Magic DRC of `top`; returns {'count': n, 'rules': {why: n}}."""
+    cell = cell or top
+    script = f"""
+gds flatglob *
+gds read {gds}
+load {top}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set n 0
+foreach {{why boxes}} [drc listall why] {{
+  puts "DRCWHY [llength $boxes] $why"
+  incr n [llength $boxes]
+}}
+puts "DRCCOUNT $n"
+"""
+    p = _magic(script, workdir, cell, "magic-drc")
+    m = re.search(r"^DRCCOUNT (\d+)", p.stdout, re.M)
+    if not m:
+        raise ToolError(cell, "magic-drc", "no DRC count in Magic output:\n" + (p.stdout + p.stderr)[-1500:])
+    rules = {}
+    for n, why in re.findall(r"^DRCWHY (\d+) (.*)$", p.stdout, re.M):
+        rules[why.strip()] = rules.get(why.strip(), 0) + int(n)
+    return {"count": int(m.group(1)), "rules": rules}
+
+
+def extract(gds: Path, top: str, workdir: Path, cell=None, parasitic=False):
+    """Extract `top` from GDS. LVS netlist (parasitic=False) or a netlist with every C (parasitic=True)."""
+    cell = cell or top
+    workdir = Path(workdir).resolve()
+    out = workdir / (f"{top}.pex.spice" if parasitic else f"{top}.lvs.spice")
+    ext = workdir / ("ext_pex" if parasitic else "ext_lvs")
+    ext.mkdir(parents=True, exist_ok=True)
+    if parasitic:
+        spice = f"""ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {out}"""
+    else:
+        spice = f"""ext2spice lvs
+ext2spice -o {out}"""
+    script = f"""
+gds read {gds}
+load {top}
+select top cell
+extract path {ext}
+extract do local
+extract all
+{spice}
+"""
+    if out.exists():
+        out.unlink()
+    p = _magic(script, workdir, cell, "magic-extract-pex" if parasitic else "magic-extract")
+    if not out.exists() or ".subckt" not in out.read_text():
+        raise ToolError(cell, "magic-extract", "no netlist written:\n" + (p.stdout + p.stderr)[-1500:])
+    return out
