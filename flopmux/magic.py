@@ -5,6 +5,15 @@ from pathlib import Path
 from .tools import run, MAGICRC, ToolError
 
 
+def _read(gds: Path, top: str) -> str:
+    """Tcl that reads GDS and loads `top`, printing its bounding box so an empty load is caught."""
+    return f"""gds read {Path(gds).resolve()}
+load {top}
+select top cell
+puts "TOPBOX [box values]"
+"""
+
+
 def _magic(script: str, workdir: Path, cell, step, timeout=600):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -12,6 +21,10 @@ def _magic(script: str, workdir: Path, cell, step, timeout=600):
     tcl.write_text(script + "\nquit -noprompt\n")
     p = run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl.resolve())], cell, step,
             cwd=str(workdir.resolve()), timeout=timeout, check=False)
+    bad = re.search(r"Cannot open .*|couldn't be read|Error parsing.*", p.stdout + p.stderr)
+    box = re.search(r"^TOPBOX (\S+) (\S+) (\S+) (\S+)", p.stdout, re.M)
+    if bad or not box or box.group(1) == box.group(3):
+        raise ToolError(cell, step, "Magic did not load the layout: " + (bad.group(0) if bad else "empty top cell"))
     return p
 
 
@@ -19,11 +32,7 @@ def drc(gds: Path, top: str, workdir: Path, cell=None):
     """Full-style Magic DRC of `top`; returns {'count': n, 'rules': {why: n}}."""
     cell = cell or top
     script = f"""
-gds flatglob *
-gds read {gds}
-load {top}
-select top cell
-drc style drc(full)
+{_read(gds, top)}drc style drc(full)
 drc check
 drc catchup
 set n 0
@@ -58,10 +67,7 @@ ext2spice -o {out}"""
         spice = f"""ext2spice lvs
 ext2spice -o {out}"""
     script = f"""
-gds read {gds}
-load {top}
-select top cell
-extract path {ext}
+{_read(gds, top)}extract path {ext}
 extract do local
 extract all
 {spice}

@@ -1,0 +1,30 @@
+# flopmux-lib: `make` builds every cell from source and writes every view into lib/; `make test` runs every check.
+PY      := .venv/bin/python
+NPROC   := $(shell nproc)
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: all lib cell test bench clean venv
+all: lib
+
+.venv/stamp: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+venv: .venv/stamp
+
+lib: .venv/stamp
+	$(PY) -m flopmux build --jobs $(NPROC)
+
+# one cell: layout, netlists and LVS (e.g. make cell CELL=inv_1)
+cell: .venv/stamp
+	$(PY) -m flopmux build --no-views $(CELL)
+	$(PY) -m flopmux build $(CELL)
+
+test: .venv/stamp
+	$(PY) -m pytest -n $(NPROC) -q -rA --durations=15 tests
+
+bench: .venv/stamp
+	$(PY) -m flopmux.bench
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+"""Test rows for DRC: a cell between two kit tap cells, and abutment arrays with alternately flipped rows.
+
+The array visits every ordered pair of its members (library cells and kit cells) as left/right neighbours at
+least once, by an Euler circuit of the complete directed graph with self-loops, so each cell stands beside
+itself and beside every other cell, in upright and flipped rows.
+"""
+from __future__ import annotations
+from pathlib import Path
+from .. import template as T
+from ..tools import KIT_GDS
+
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", TAP)
+MAX_RUN_UM = 12.0           # kit tap cells at most this far apart along a row
+
+
+def euler_sequence(nodes):
+    """Sequence in which every ordered pair (a, b) of nodes, a == b included, appears adjacent once."""
+    n = len(nodes)
+    out_edges = {i: list(range(n)) for i in range(n)}
+    stack, seq = [0], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            seq.append(stack.pop())
+    return [nodes[i] for i in reversed(seq)]
+
+
+def _load(gds_files):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(KIT_GDS))
+    for g in gds_files:
+        ly.read(str(g))
+    return ly
+
+
+def _place_rows(ly, top, rows):
+    import klayout.db as db
+    dbu = ly.dbu
+    for r, names in enumerate(rows):
+        x = 0.0
+        flipped = r % 2 == 1
+        for name in names:
+            c = ly.cell(name)
+            if c is None:
+                raise KeyError(name)
+            w = c.dbbox().width()
+            if flipped:     # mirror about the row's middle: rows r and r+1 share a rail
+                t = db.DCplxTrans(1, 0, True, x, (r + 1) * T.ROW_H)
+            else:
+                t = db.DCplxTrans(1, 0, False, x, r * T.ROW_H)
+            top.insert(db.DCellInstArray(c.cell_index(), t))
+            x += _width(c)
+    return top
+
+
+def _width(c):
+    """Cell width from its areaid.sc (81/4) box, which kit cells and ours both carry."""
+    ly = c.layout()
+    li = ly.find_layer(*T.L["areaid.sc"])
+    if li is None or c.bbox_per_layer(li).empty():
+        raise ValueError(f"{c.name}: no areaid.sc cell boundary")
+    return round(c.dbbox_per_layer(li).width(), 3)
+
+
+def _write(ly, top, out: Path):
+    import klayout.db as db
+    opt = db.SaveLayoutOptions()
+    opt.add_cell(top.cell_index())
+    opt.write_context_info = False
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out), opt)
+    return out
+
+
+def between_taps(gds: Path, name: str, out: Path, top_name=None):
+    ly = _load([gds])
+    top = ly.create_cell(top_name or f"taps_{name}")
+    _place_rows(ly, top, [[TAP, name, TAP]])
+    return _write(ly, top, out)
+
+
+def array(gds_by_name: dict, out: Path, top_name="flopmux_array"):
+    ly = _load(list(gds_by_name.values()))
+    nodes = list(gds_by_name) + list(KIT_NEIGHBOURS)
+    seq = euler_sequence(nodes)
+    rows, cur, run = [], [TAP], 0.0
+    for name in seq:
+        w = _width(ly.cell(name))
+        if run + w > MAX_RUN_UM:
+            # close the row with a tap; the next row repeats the last cell so no neighbour pair is lost
+            last = cur[-1]
+            cur.append(TAP)
+            rows.append(cur)
+            cur, run = [TAP, last], (0.0 if last == TAP else _width(ly.cell(last)))
+        cur.append(name)
+        run = 0.0 if name == TAP else run + w
+    cur.append(TAP)
+    rows.append(cur)
+    # last row of a flipped pair must not leave an odd row count unchecked: duplicate row 0 flipped if needed
+    if len(rows) % 2:
+        rows.append(list(reversed(rows[0])))
+    top = ly.create_cell(top_name)
+    _place_rows(ly, top, rows)
+    _write(ly, top, out)
+    return out, rows
+
+
+def pairs_in(rows):
+    """Ordered neighbour pairs present in the rows (for the test that the array covers every pair)."""
+    s = set()
+    for r in rows:
+        s.update(zip(r, r[1:]))
+    return s

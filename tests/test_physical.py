@@ -1,0 +1,88 @@
+"""Per-cell physical checks: both DRC decks between kit taps and in the abutment array, strict LVS,
+two met1 track hits per pin; and damaged copies of real cells that each check must catch."""
+import pytest
+from pathlib import Path
+from flopmux import cells, magic, klayout, netgen, template as T
+from flopmux.checks import rows, damage
+
+
+def _drc_both(gds, top, wd):
+    return magic.drc(gds, top, wd / "mg"), klayout.drc(gds, top, wd / "kl")
+
+
+def test_drc_between_taps(artifacts, cell):
+    a = artifacts[cell]
+    wd = a.spec.build / "taps"
+    g = rows.between_taps(a.gds, a.spec.name, wd / "taps.gds", top_name=f"taps_{cell}")
+    m, k = _drc_both(g, f"taps_{cell}", wd)
+    assert m["count"] == 0, m["rules"]
+    assert k["count"] == 0, k["rules"]
+
+
+def test_drc_abutment_array(artifacts, specs):
+    gds = {a.spec.name: a.gds for a in artifacts.values()}
+    wd = cells.BUILD / "array"
+    g, rr = rows.array(gds, wd / "array.gds")
+    pairs = rows.pairs_in(rr)
+    names = list(gds) + list(rows.KIT_NEIGHBOURS)
+    missing = [(x, y) for x in names for y in names if (x, y) not in pairs]
+    assert not missing
+    assert any(i % 2 for i in range(len(rr)))     # flipped rows exist
+    m, k = _drc_both(g, "flopmux_array", wd)
+    assert m["count"] == 0, m["rules"]
+    assert k["count"] == 0, k["rules"]
+
+
+def test_lvs(artifacts, cell):
+    a = artifacts[cell]
+    r = netgen.lvs(a.lvs_spice, a.spec.name, a.sch_spice, a.spec.name, a.spec.build / "lvs", cell)
+    assert r["match"], r
+
+
+def test_pins_have_two_track_hits(artifacts, cell):
+    lay = artifacts[cell].layout
+    assert set(lay.pins) == set(artifacts[cell].spec.pins)
+    for pin, rects in lay.pin_rects.items():
+        assert len(T.track_hits(rects)) >= 2, pin
+
+
+def test_devices_are_kit_allowed(artifacts, cell):
+    text = artifacts[cell].lvs_spice.read_text()
+    models = {l.split()[-7] if False else [w for w in l.split() if w.startswith("sky130_fd_pr__")][0]
+              for l in text.splitlines() if l.startswith("X")}
+    assert models and models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}, models
+
+
+# ---------------------------------------------------------------- damaged copies
+DRC_DAMAGE = [(c, l) for c in ("inv_1", "buf_2", "tie_1", "inv_4") for l in ("li1", "poly", "diff")
+              if not (c == "inv_1" and l == "poly")]      # inv_1 has a single poly shape
+
+
+@pytest.mark.parametrize("short,layer", DRC_DAMAGE)
+def test_damage_spacing_caught_by_both_decks(artifacts, short, layer, tmp_path):
+    a = artifacts[short]
+    bad, (was, now) = damage.spacing_cut(a.gds, tmp_path / "bad.gds", layer)
+    assert now < damage.SPACING[layer] <= was
+    g = rows.between_taps(bad, a.spec.name, tmp_path / "t.gds", top_name="T")
+    m, k = _drc_both(g, "T", tmp_path)
+    assert m["count"] > 0
+    assert k["count"] > 0
+
+
+LVS_DAMAGE = [(c, d) for c in ("inv_1", "buf_2", "tie_1", "buf_4") for d in ("contact", "swap", "cut")]
+
+
+@pytest.mark.parametrize("short,kind", LVS_DAMAGE)
+def test_damage_caught_by_lvs(artifacts, short, kind, tmp_path):
+    a = artifacts[short]
+    pins = list(a.spec.pins)
+    out = tmp_path / "bad.gds"
+    if kind == "contact":
+        damage.remove_only_contact(a.gds, out)
+    elif kind == "swap":
+        damage.swap_pin_labels(a.gds, out, pins[0], pins[1])
+    else:
+        damage.cut_inner_node(a.gds, out)
+    ex = magic.extract(out, a.spec.name, tmp_path / "ext", short)
+    r = netgen.lvs(ex, a.spec.name, a.sch_spice, a.spec.name, tmp_path / "lvs", short)
+    assert not r["match"]
