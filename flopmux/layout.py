@@ -44,6 +44,7 @@ class Cell:
     pin_rects: dict = field(default_factory=dict)  # net -> [rects]
     access: dict = field(default_factory=dict)     # net -> li1 rects meant for router access
     extra: list = field(default_factory=list)      # explicit li1 rects (net, rect)
+    explicit: list = field(default_factory=list)   # explicit shapes (layer, rect, net)
 
     @property
     def width(self):
@@ -60,6 +61,16 @@ class Cell:
     def li(self, net, x0, y0, x1, y1):
         """An explicit li1 access shape for a net (e.g. to give a pin its second track hit)."""
         self.extra.append((net, (x0, y0, x1, y1)))
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        """An explicit shape (layout sources that draw by hand). li1 shapes with a net become that net's
+        shapes; use pin_shape() for the li1 shapes meant as a pin's access."""
+        self.explicit.append((layer, (x0, y0, x1, y1), net))
+
+    def pin_shape(self, net, x0, y0, x1, y1):
+        """An explicit li1 pin access shape (drawn on li1 and on the li1 pin layer)."""
+        self.explicit.append(("li1", (x0, y0, x1, y1), net))
+        self.access.setdefault(net, []).append((T.snap(x0), T.snap(y0), T.snap(x1), T.snap(y1)))
 
     def pin(self, net, direction):
         self.pins[net] = direction
@@ -106,6 +117,8 @@ class Cell:
             self.add("poly", x - 0.165, T.POLY_PAD_Y[0], x + 0.165, T.POLY_PAD_Y[1])
             self.add("licon1", x - 0.085, T.PC_Y[0], x + 0.085, T.PC_Y[1])
             gap_feats.setdefault(net, []).append((x - 0.165, x + 0.165))
+        for layer, r, net in self.explicit:
+            self.add(layer, *r, net)
         for net, r in self.extra:
             self.access.setdefault(net, []).append(self.add("li1", *r, net))
         # band segments, one per net, then pin extension to reach two met1 tracks
@@ -193,14 +206,14 @@ class Cell:
             elif pn:
                 self.access.setdefault(pn, []).append(self.add("li1", x - wide, p_lo, x + wide, p_hi, pn))
             if nn == pn and nn not in RAILS:
-                self.add("li1", x - 0.085, n_lo, x + 0.085, p_hi, nn)
+                self.access.setdefault(nn, []).append(self.add("li1", x - 0.085, n_lo, x + 0.085, p_hi, nn))
                 gap_feats.setdefault(nn, []).append((x - 0.085, x + 0.085))
                 continue
             if nn and nn not in RAILS and self._needs_band(nn, isl, i):
-                self.add("li1", x - 0.085, n_lo, x + 0.085, T.BAND_Y[1], nn)
+                self.access.setdefault(nn, []).append(self.add("li1", x - 0.085, n_lo, x + 0.085, T.BAND_Y[1], nn))
                 gap_feats.setdefault(nn, []).append((x - 0.085, x + 0.085))
             if pn and pn not in RAILS and self._needs_band(pn, isl, i):
-                self.add("li1", x - 0.085, T.BAND_Y[0], x + 0.085, p_hi, pn)
+                self.access.setdefault(pn, []).append(self.add("li1", x - 0.085, T.BAND_Y[0], x + 0.085, p_hi, pn))
                 gap_feats.setdefault(pn, []).append((x - 0.085, x + 0.085))
 
     def _needs_band(self, net, isl, i):

@@ -105,5 +105,10 @@ def cut_inner_node(gds, out):
         raise ValueError(f"nothing crosses the slot in {gds}")
     top.shapes(li).clear()
     top.shapes(li).insert(cut)
+    # the pin marker is cut with the drawing (Magic would otherwise stretch the port label across the cut)
     pli = ly.find_layer(*T.L["li1.pin"])
+    if pli is not None:
+        pins = db.Region(top.shapes(pli)) - slot
+        top.shapes(pli).clear()
+        top.shapes(pli).insert(pins)
     return _save(ly, out)

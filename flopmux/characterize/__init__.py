@@ -1,0 +1,92 @@
+"""Cell characterisation on extracted netlists with ngspice.
+
+  characterize(spec, netlist, corner_name, workdir, jobs=None) -> dict     one cell, one corner
+  run_all(specs, corners, jobs=None, workdir=build/char) -> {corner: {cell name: dict}}
+
+Every (cell, corner) is planned into independent ngspice decks by the registered benches
+(benches.BENCHES, chosen by benches.benches_for(spec)); run_all runs all decks of all cells and corners
+in one pool. The per-cell dict is JSON-serialisable and self-contained (views.liberty.write takes it).
+"""
+from __future__ import annotations
+import os
+from pathlib import Path
+from .. import build, ngspice
+from ..cells import BUILD
+from . import definitions as D, logic
+from .benches import BENCHES, Ctx, benches_for
+
+__all__ = ["characterize", "run_all", "plan", "assemble", "BENCHES"]
+
+
+def plan(spec, netlist, corner_name):
+    """[(Job, collect)] of every bench of `spec` at `corner_name`."""
+    ctx = Ctx(spec, Path(netlist), corner_name)
+    return [jc for b in benches_for(spec) for jc in BENCHES[b](ctx)]
+
+
+def _merge(a, b):
+    for k, v in b.items():
+        if isinstance(v, dict) and isinstance(a.get(k), dict):
+            _merge(a[k], v)
+        else:
+            a[k] = v
+    return a
+
+
+def assemble(spec, corner_name, fragments):
+    """Cell dict from bench fragments plus spec-derived attributes."""
+    r = {"name": spec.name, "corner": corner_name, "area": D.area(spec),
+         "footprint": f"flopmux__{spec.family}", "leakage": {}, "pins": {}}
+    for f in fragments:
+        _merge(r, f)
+    leak = r["leakage"]
+    r["cell_leakage_power"] = sum(leak.values()) / len(leak) if leak else 0.0
+    if list(leak) == [""]:                      # no inputs: a single state, no `when` groups
+        r["leakage"] = {}
+    fn = spec.data.get("function", {})
+    for p, d in spec.pins.items():
+        pin = r["pins"].setdefault(p, {})
+        pin["direction"] = d
+        if d == "input":
+            pin["max_transition"] = D.INPUT_MAX_TRANSITION
+            if "rise_capacitance" in pin:
+                pin["capacitance"] = (pin["rise_capacitance"] + pin["fall_capacitance"]) / 2
+        else:
+            if p in fn:
+                pin["function"] = logic.to_liberty(fn[p])
+            pin.setdefault("max_capacitance", D.max_capacitance(spec, p, corner_name))
+            tr = [x for t in pin.get("timing", {}).values()
+                  for k in ("rise_transition", "fall_transition") for row in t[k] for x in row]
+            if tr:
+                pin["max_transition"] = max(tr)
+    return r
+
+
+def _execute(tasks, workdir, jobs):
+    """tasks: [(key, spec, corner, [(Job, collect)])] -> {key: cell dict}; all decks in one pool."""
+    flat = [(key, j) for key, _, _, jcs in tasks for job, _ in jcs for j in (job if isinstance(job, list) else [job])]
+    order = sorted(range(len(flat)), key=lambda n: -len(flat[n][1].expect))   # big decks first: better packing
+    res = ngspice.run_many([flat[n][1] for n in order], [Path(workdir) / flat[n][0][0] / flat[n][0][1] for n in order], jobs)
+    byname = {flat[n][1].name: r for n, r in zip(order, res)}
+    frags = {}
+    for key, _, _, jcs in tasks:
+        for job, col in jcs:
+            r = [byname[j.name] for j in job] if isinstance(job, list) else byname[job.name]
+            frags.setdefault(key, []).append(col(r))
+    return {key: assemble(spec, corner, frags.get(key, [])) for key, spec, corner, _ in tasks}
+
+
+def characterize(spec, netlist, corner_name, workdir, jobs=None):
+    return _execute([((corner_name, spec.short), spec, corner_name, plan(spec, netlist, corner_name))],
+                    workdir, jobs)[(corner_name, spec.short)]
+
+
+def run_all(specs, corners, jobs=None, workdir=None, netlists=None):
+    """Characterise every spec at every corner, all decks in one pool of `jobs` processes. Netlists:
+    `netlists` {short: path} or build/<short>/mg/<name>.pex.spice. Decks and logs go to workdir/<corner>/<short>/
+    (default build/char)."""
+    workdir = Path(workdir or BUILD / "char")
+    net = lambda s: (netlists or {}).get(s.short) or build.paths(s).pex_spice
+    tasks = [((c, s.short), s, c, plan(s, net(s), c)) for c in corners for s in specs]
+    out = _execute(tasks, workdir, jobs or os.cpu_count())
+    return {c: {s.name: out[(c, s.short)] for s in specs} for c in corners}

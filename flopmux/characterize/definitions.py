@@ -1,0 +1,122 @@
+"""Measurement definitions, written once. Every bench, the Liberty writer and the re-simulation use these.
+
+Thresholds follow the kit's sky130_fd_sc_hd__tt_025C_1v80.lib header:
+  input/output_threshold_pct_rise/fall 50      -> delays are 50 % input to 50 % output
+  slew_lower/upper_threshold_pct_rise/fall 20/80, slew_derate_from_library 1.0
+                                               -> a transition value is the raw 20-80 % time
+Input stimulus: an ideal linear ramp whose 20-80 % time is the table slew (0-100 % = slew / 0.6), the same
+ramp as the kit's driver_model "ramp" / normalized_driver_waveform.
+Internal power (pJ): energy drawn from VPWR (VPB tied to it) over the edge window minus 1/2 C_load VDD^2;
+this reproduces the kit's convention (its inv_1 rise_power -> +C V^2/2, fall_power -> -C V^2/2 at large load).
+"""
+from __future__ import annotations
+import functools
+import re
+from ..tools import KIT_LIB, ToolError
+
+# thresholds (fractions of VDD) and derate, as in the kit lib header
+DELAY_TH = 0.50
+SLEW_LO, SLEW_HI = 0.20, 0.80
+SLEW_DERATE = 1.0
+LIB_THRESHOLDS = {"input_threshold_pct_fall": 50.0, "input_threshold_pct_rise": 50.0,
+                  "output_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
+                  "slew_derate_from_library": SLEW_DERATE,
+                  "slew_lower_threshold_pct_fall": 100 * SLEW_LO, "slew_lower_threshold_pct_rise": 100 * SLEW_LO,
+                  "slew_upper_threshold_pct_fall": 100 * SLEW_HI, "slew_upper_threshold_pct_rise": 100 * SLEW_HI}
+
+# table axes (ns, pF)
+N_AXIS = 7
+SLEW_MIN, SLEW_MAX = 0.01, 1.5
+LOAD_MIN = 0.0005
+INPUT_MAX_TRANSITION = 1.5          # input pins, as the kit
+
+
+def geometric(lo, hi, n=N_AXIS):
+    return [lo * (hi / lo) ** (k / (n - 1)) for k in range(n)]
+
+
+def slew_axis():
+    return geometric(SLEW_MIN, SLEW_MAX)
+
+
+def load_axis(max_cap):
+    return geometric(LOAD_MIN, max_cap)
+
+
+def ramp(slew):
+    """0-100 % duration (ns) of the linear input ramp whose 20-80 % time, derated, is `slew`."""
+    return slew * SLEW_DERATE / (SLEW_HI - SLEW_LO)
+
+
+# input pin capacitance: charge drawn from the ideal input source over a whole edge window / VDD,
+# at this (slew index, load index) point of the timing deck (Miller charge included)
+CAP_POINT = (3, 0)
+
+# per-edge simulation window (ns): input ramp + EDGE_SETTLE; the output must be within SETTLE_TOL*VDD of its
+# rail at the window's end or the bench raises (window too short)
+EDGE_SETTLE = {"tt": 8.0, "ss": 12.0, "ff": 6.0, "sf": 10.0, "fs": 10.0}
+SETTLE_TOL = 0.02
+EDGE_START = 0.1
+# transient accuracy: within ~3 % of a 0.2 ps-step reference at the fastest point (8 ps transition),
+# within 0.5 % elsewhere, at a third of the cost of a 1 ps maximum step
+TRAN_STEP = "20p"
+TRAN_OPTIONS = "trtol=1 reltol=1e-4"
+
+# area: sites x 0.46 um x 2.72 um (unithd)
+SITE_W, SITE_H = 0.46, 2.72
+
+
+def area(spec):
+    return round(int(spec.params["sites"]) * SITE_W * SITE_H, 6)
+
+
+# tie cells: DC level check with a resistive load of TIE_LOAD_R to the opposite rail on each output
+TIE_LOAD_R = 1e6
+TIE_HI_MIN, TIE_LO_MAX = 0.99, 0.01
+
+# leakage: DC operating point per input state, gmin lowered so it does not swamp pA-level currents
+LEAK_GMIN = 1e-16
+
+# functional check: vector period, input slew, output load, sample point, logic thresholds
+FUNC_PERIOD = 2.0          # ns
+FUNC_SLEW = 0.05           # ns (20-80 %)
+FUNC_LOAD = 0.010          # pF on every output
+FUNC_SAMPLE = 0.9          # fraction of the period after the vector is applied
+FUNC_VIL, FUNC_VIH = 0.2, 0.8
+
+# sequential cells (later): setup/hold = data-to-clock offset that pushes CLK->Q out by 10 %
+SETUP_HOLD_PUSHOUT = 0.10
+
+# kit equivalents (family -> kit family): max_capacitance per drive is read from the kit lib of the same corner
+KIT_EQUIV = {"inv": "inv", "buf": "buf", "tie": "conb"}
+
+
+def kit_cell(spec):
+    return f"sky130_fd_sc_hd__{KIT_EQUIV.get(spec.family, spec.family)}_{spec.drive}"
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_text(corner_name):
+    p = KIT_LIB / f"sky130_fd_sc_hd__{corner_name}.lib"
+    if not p.exists():
+        raise ToolError("kit", "definitions", f"no kit lib for corner {corner_name}: {p}")
+    return p.read_text()
+
+
+def kit_attr(cell, pin, attr, corner_name):
+    """A numeric attribute of `pin` of kit `cell` in the kit lib of `corner_name`."""
+    t = _kit_text(corner_name)
+    s = t.find(f'cell ("{cell}")')
+    if s < 0:
+        raise ToolError(cell, "definitions", f"kit lib {corner_name} has no cell {cell}")
+    e = t.find("\n    cell (", s + 1)
+    body = t[s:e if e > 0 else len(t)]
+    p = body.find(f'pin ("{pin}")')
+    m = re.compile(rf"^\s*{attr} : ([-0-9.eE+]+);", re.M).search(body, p) if p >= 0 else None
+    if not m:
+        raise ToolError(cell, "definitions", f"kit lib {corner_name}: no {attr} on pin {pin} of {cell}")
+    return float(m.group(1))
+
+
+def max_capacitance(spec, pin, corner_name):
+    return kit_attr(kit_cell(spec), pin, "max_capacitance", corner_name)

@@ -1,0 +1,61 @@
+"""Functional check of every extracted netlist against its Verilog model (Icarus) at tt and ss, and damaged
+netlists (made here by editing the extracted text) that must fail it."""
+import functools
+from concurrent.futures import ThreadPoolExecutor
+import pytest
+from flopmux import cells
+from flopmux.characterize import functional
+from flopmux.names import LIB_CORNERS
+from char_support import netlists, TMP  # noqa: F401 (fixtures)
+
+
+@functools.lru_cache(maxsize=None)
+def _all(nl_items):
+    nl = dict(nl_items)
+    todo = [(c, s) for c in LIB_CORNERS for s in cells.all_specs()]
+    with ThreadPoolExecutor() as ex:
+        res = ex.map(lambda cs: functional.check(cs[1], nl[cs[1].short], cs[0], TMP / "func" / cs[0] / cs[1].short), todo)
+        return {(c, s.short): r for (c, s), r in zip(todo, res)}
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+def test_extracted_netlist_matches_verilog(netlists, cell, corner):
+    r = _all(tuple(sorted(netlists.items())))[(corner, cell)]
+    assert r["passed"], r["mismatches"]
+    n_in = sum(d == "input" for d in cells.get(cell).pins.values())
+    assert r["vectors"] == (2 ** (n_in + 1) - 1 if n_in else 1)
+
+
+def _swap(text, a, b):
+    """Swap nets a and b on device lines only (the .subckt port list is kept)."""
+    swap = {a: b, b: a}
+    return "\n".join(l if l.lower().startswith((".subckt", "*")) else " ".join(swap.get(w, w) for w in l.split(" "))
+                     for l in text.splitlines()) + "\n"
+
+
+def _drop_first(text, model):
+    lines = text.splitlines()
+    i = next(k for k, l in enumerate(lines) if l.startswith("X") and model in l)
+    return "\n".join(lines[:i] + lines[i + 1:]) + "\n"
+
+
+DAMAGE = {
+    "inv_1 nfet removed": ("inv_1", lambda t: _drop_first(t, "nfet_01v8")),
+    "inv_1 pfet removed": ("inv_1", lambda t: _drop_first(t, "pfet_01v8_hvt")),
+    "inv_2 A and Y swapped": ("inv_2", lambda t: _swap(t, "A", "Y")),
+    "buf_1 A and X swapped": ("buf_1", lambda t: _swap(t, "A", "X")),
+    "tie_1 HI and LO swapped": ("tie_1", lambda t: _swap(t, "HI", "LO")),
+}
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+@pytest.mark.parametrize("damage", sorted(DAMAGE))
+def test_damaged_netlist_fails(netlists, damage, corner, tmp_path):
+    short, edit = DAMAGE[damage]
+    good = netlists[short].read_text()
+    bad = edit(good)
+    assert bad != good
+    p = tmp_path / netlists[short].name
+    p.write_text(bad)
+    r = functional.check(cells.get(short), p, corner, tmp_path / "func")
+    assert not r["passed"] and r["mismatches"]

@@ -1,0 +1,48 @@
+# flopmux__buf_1
+
+Buffer
+
+## Function
+
+- `X = A` (cell.yaml)
+- `X = (A)` (Liberty tt_025C_1v80)
+
+## Pins
+
+| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
+|---|---|---|---|
+| A | input | 0.001718 | 0.001678 |
+| X | output | - | - |
+| VPWR, VGND | power, ground (met1 rails) | | |
+| VPB, VNB | nwell, pwell | | |
+
+## Area
+
+- 5 sites x 1 row (unithd 0.46 x 2.72 um): 2.300 x 2.720 um = 6.2560 um2 (GDS prBoundary)
+- Liberty area: tt_025C_1v80 6.2560 um2, ss_100C_1v60 6.2560 um2
+
+## Timing
+
+Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear interpolation; `*` = point outside the table index, nearest index used). Times in ns.
+
+| corner | arc | type | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | A -> X | combinational positive_unate | 0.1054 | 0.1136 | 0.0691 | 0.0365 |
+| ss_100C_1v60 | A -> X | combinational positive_unate | 0.1550 | 0.1645 | 0.0971 | 0.0555 |
+
+## Power
+
+Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit x voltage_unit^2) at the same table point.
+
+| corner | leakage (average) | leakage by state | internal energy rise / fall |
+|---|---|---|---|
+| tt_025C_1v80 | 0.002776 | !A: 0.00276388, A: 0.00278809 | X(A): 0.01467 / 0.00370 |
+| ss_100C_1v60 | 0.007954 | !A: 0.005764, A: 0.0101445 | X(A): 0.01193 / 0.00310 |
+
+## Layout
+
+![flopmux__buf_1 layout](flopmux__buf_1.png)
+
+Layers: nwell light green, diff green, poly red, licon dark brown, li1 blue (pin shapes darker), mcon black, met1 purple, prBoundary black outline.
+
+Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__buf_1.gds`.

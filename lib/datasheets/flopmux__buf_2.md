@@ -1,0 +1,48 @@
+# flopmux__buf_2
+
+Buffer
+
+## Function
+
+- `X = A` (cell.yaml)
+- `X = (A)` (Liberty tt_025C_1v80)
+
+## Pins
+
+| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
+|---|---|---|---|
+| A | input | 0.002025 | 0.001975 |
+| X | output | - | - |
+| VPWR, VGND | power, ground (met1 rails) | | |
+| VPB, VNB | nwell, pwell | | |
+
+## Area
+
+- 6 sites x 1 row (unithd 0.46 x 2.72 um): 2.760 x 2.720 um = 7.5072 um2 (GDS prBoundary)
+- Liberty area: tt_025C_1v80 7.5072 um2, ss_100C_1v60 7.5072 um2
+
+## Timing
+
+Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear interpolation; `*` = point outside the table index, nearest index used). Times in ns.
+
+| corner | arc | type | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | A -> X | combinational positive_unate | 0.0926 | 0.1191 | 0.0401 | 0.0287 |
+| ss_100C_1v60 | A -> X | combinational positive_unate | 0.1347 | 0.1689 | 0.0574 | 0.0422 |
+
+## Power
+
+Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit x voltage_unit^2) at the same table point.
+
+| corner | leakage (average) | leakage by state | internal energy rise / fall |
+|---|---|---|---|
+| tt_025C_1v80 | 0.004287 | !A: 0.00553295, A: 0.00304166 | X(A): 0.01957 / 0.00959 |
+| ss_100C_1v60 | 0.010531 | !A: 0.00678283, A: 0.0142788 | X(A): 0.01582 / 0.00766 |
+
+## Layout
+
+![flopmux__buf_2 layout](flopmux__buf_2.png)
+
+Layers: nwell light green, diff green, poly red, licon dark brown, li1 blue (pin shapes darker), mcon black, met1 purple, prBoundary black outline.
+
+Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__buf_2.gds`.
