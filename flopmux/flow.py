@@ -12,7 +12,7 @@ from . import cells
 from .tools import run, ToolError
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-COPIES = 2
+COPIES = 6
 
 
 def block_verilog(specs, name="flopmux_block"):
@@ -53,7 +53,7 @@ def block_verilog(specs, name="flopmux_block"):
     return "\n".join(lines) + "\n"
 
 
-def write_config(workdir: Path, lib_dir: Path, gds_files, utilization=30, name="flopmux_block"):
+def write_config(workdir: Path, lib_dir: Path, gds_files, density=0.6, name="flopmux_block"):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     cfg = workdir / "config.mk"
@@ -65,9 +65,11 @@ def write_config(workdir: Path, lib_dir: Path, gds_files, utilization=30, name="
         f"export ADDITIONAL_LEFS = {Path(lib_dir).resolve() / 'flopmux.lef'}",
         f"export ADDITIONAL_LIBS = {Path(lib_dir).resolve() / 'flopmux__tt_025C_1v80.lib'}",
         f"export ADDITIONAL_GDS = {' '.join(str(Path(g).resolve()) for g in gds_files)}",
-        f"export CORE_UTILIZATION = {utilization}",
-        "export PLACE_DENSITY = 0.6",
+        "export DIE_AREA = 0 0 70 70",
+        "export CORE_AREA = 5.52 5.44 64.4 64.6",
+        f"export PLACE_DENSITY = {density}",
         "export SYNTH_HIERARCHICAL = 0",
+        f"export PRE_FLOORPLAN_TCL = {cells.ROOT / 'flow' / 'block' / 'dont_touch.tcl'}",
         "export SKIP_INCREMENTAL_REPAIR = 1",
         "",
     ]))
@@ -84,3 +86,140 @@ def run_orfs(cfg: Path, workdir: Path, target="finish", timeout=2400):
         tail = "\n".join((p.stdout + p.stderr).splitlines()[-25:])
         raise ToolError("block", f"orfs-{target}", f"exit {p.returncode}\n{tail}")
     return p
+
+
+# ------------------------------------------------------------------------------------------ LVS
+def _subckt_ports(text):
+    ports = {}
+    cur = None
+    for line in text.splitlines():
+        if line.lower().startswith(".subckt"):
+            w = line.split()
+            cur = w[1]
+            ports[cur] = [x for x in w[2:] if "=" not in x]
+        elif line.startswith("+") and cur and not ports.get(cur + "#done"):
+            ports[cur] += [x for x in line[1:].split() if "=" not in x]
+        else:
+            if cur:
+                ports[cur + "#done"] = True
+            cur = None
+    return {k: v for k, v in ports.items() if not k.endswith("#done")}
+
+
+def power_nets(final_def: Path):
+    """(power, ground) special net names of the routed block, read from its DEF SPECIALNETS."""
+    t = Path(final_def).read_text()
+    i = t.find("\nSPECIALNETS")
+    sec = t[i:t.find("END SPECIALNETS", i)]
+    found = {}
+    for entry in sec.split(";"):
+        w = entry.split()
+        if "-" in w and "USE" in w:
+            found[w[w.index("USE") + 1]] = w[w.index("-") + 1]
+    if "POWER" not in found or "GROUND" not in found:
+        raise ToolError("block", "lvs-netlist", f"no power/ground special nets in {final_def}")
+    return found["POWER"], found["GROUND"]
+
+
+def block_spice(final_v: Path, cell_spice: dict, kit_spice: Path, out: Path, top="flopmux_block", power=("VPWR", "VGND")):
+    """SPICE of the routed block's netlist (OpenROAD's Verilog) for LVS: our cells' xschem subcircuits,
+    the kit's subcircuits, each instance's power pins on VPWR/VGND."""
+    import re
+    text = Path(final_v).read_text()
+    m = re.search(rf"module\s+{top}\s*\((.*?)\);(.*?)endmodule", text, re.S)
+    if not m:
+        raise ToolError("block", "lvs-netlist", f"module {top} not found in {final_v}")
+    body = m.group(2)
+    widths = {}
+    for d, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\d+:\d+\])?\s*([^;]+);", body):
+        for n in names.replace(",", " ").split():
+            widths[n] = rng
+    ports = []
+    for n in [x.strip() for x in m.group(1).split(",")]:
+        rng = widths.get(n)
+        if rng:
+            hi, lo = map(int, rng[1:-1].split(":"))
+            ports += [f"{n}[{i}]" for i in range(lo, hi + 1)]
+        else:
+            ports.append(n)
+    kit_text = Path(kit_spice).read_text()
+    kit_ports = _subckt_ports(kit_text)
+    lib = {}
+    for name, p in cell_spice.items():
+        lib.update({name: _subckt_ports(Path(p).read_text())[name]})
+    vdd, vss = power
+    lines = [f"* LVS netlist of {top} from {Path(final_v).name}", f".subckt {top} {' '.join(ports)} {vdd} {vss}"]
+    used = set()
+    alias = {}
+    for a, b in re.findall(r"assign\s+(\S+)\s*=\s*(\S+)\s*;", body):
+        alias[b] = a
+    for cell, inst, conns in re.findall(r"^\s*(\w+)\s+(\\?\S+)\s*\((.*?)\)\s*;", body, re.S | re.M):
+        if cell in ("input", "output", "wire", "inout", "assign"):
+            continue
+        pins = dict(re.findall(r"\.(\w+)\(([^()]*)\)", conns))
+        order = lib.get(cell) or kit_ports.get(cell)
+        if order is None:
+            raise ToolError("block", "lvs-netlist", f"no subcircuit for cell {cell}")
+        used.add(cell)
+        nets = []
+        for p in order:
+            if p in ("VPWR", "VPB"):
+                nets.append(vdd)
+            elif p in ("VGND", "VNB"):
+                nets.append(vss)
+            else:
+                n = pins.get(p, "").strip()
+                n = alias.get(n, n) if n else f"nc_{inst}_{p}"
+                nets.append(n.replace("\\", "").replace(" ", ""))
+        lines.append(f"X{inst.strip(chr(92))} {' '.join(nets)} {cell}")
+    lines.append(".ends")
+    inc = [f".include {Path(cell_spice[c]).resolve()}" for c in sorted(used) if c in cell_spice]
+    kit_subs = []
+    for c in sorted(used):
+        if c in kit_ports:
+            mm = re.search(rf"^\.subckt {c}\b.*?^\.ends", kit_text, re.S | re.M | re.I)
+            kit_subs.append(mm.group(0))
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(inc + kit_subs + lines) + "\n")
+    return Path(out)
+
+
+def route_drvs(workdir: Path, name="flopmux_block"):
+    """Detailed-route DRVs: the router's last violation count and the entries in its DRC report."""
+    import re
+    log = Path(workdir) / "logs" / "sky130hd" / name / "base" / "5_2_route.log"
+    rpt = Path(workdir) / "reports" / "sky130hd" / name / "base" / "5_route_drc.rpt"
+    counts = [int(x) for x in re.findall(r"Number of violations = (\d+)", log.read_text())]
+    if not counts:
+        raise ToolError("block", "route", f"no violation count in {log}")
+    entries = rpt.read_text().count("violation type") if rpt.exists() else 0
+    return max(counts[-1], entries)
+
+
+def run_block(specs, gds_by_name: dict, sch_by_name: dict, lib_dir: Path, workdir: Path, density=0.6):
+    """Place and route a block of every cell; return DRVs, both DRC counts and the LVS result."""
+    import shutil
+    import time
+    from . import klayout, magic, netgen
+    from .tools import KIT_SPICE
+    workdir = Path(workdir).resolve()
+    shutil.rmtree(workdir, ignore_errors=True)
+    workdir.mkdir(parents=True)
+    (workdir / "block.v").write_text(block_verilog(specs))
+    cfg = write_config(workdir, lib_dir, list(gds_by_name.values()), density=density)
+    t = time.time()
+    run_orfs(cfg, workdir)
+    res = {"orfs_s": round(time.time() - t, 1)}
+    base = workdir / "results" / "sky130hd" / "flopmux_block" / "base"
+    gds = base / "6_final.gds"
+    final_v = (base / "6_final.v").read_text()
+    res["instances"] = {s.name: final_v.count(f"{s.name} ") for s in specs}
+    res["drvs"] = route_drvs(workdir)
+    res["klayout"] = klayout.drc(gds, "flopmux_block", workdir / "kl", cell="block")
+    res["magic"] = magic.drc(gds, "flopmux_block", workdir / "mg", cell="block")
+    power = power_nets(base / "6_final.def")
+    sp = block_spice(base / "6_final.v", sch_by_name, KIT_SPICE, workdir / "lvs" / "block.spice", power=power)
+    ex = magic.extract(gds, "flopmux_block", workdir / "lvs" / "ext", cell="block")
+    res["lvs"] = netgen.lvs(ex, "flopmux_block", sp, "flopmux_block", workdir / "lvs", "block")
+    res["paths"] = {"gds": gds, "spice": sp, "extracted": ex}
+    return res
