@@ -21,7 +21,7 @@ cell: .venv/stamp
 	$(PY) -m flopmux build $(CELL)
 
 test: .venv/stamp
-	$(PY) -m pytest -n $(NPROC) -q -rA --durations=15 tests
+	$(PY) -m pytest -n $(NPROC) -q -rfE --durations=10 tests
 
 bench: .venv/stamp
 	$(PY) -m flopmux.bench

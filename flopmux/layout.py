@@ -144,9 +144,22 @@ class Cell:
             hits = T.track_hits(self.pin_rects[n])
             if len(hits) < 2:
                 raise err(f"pin {n} has {len(hits)} met1 track hits (< 2)")
+        self._check_li_spacing(err)
         # labels
         self.labels = [(n, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for n, rs in self.pin_rects.items() for r in rs[:1]]
         return self
+
+    def _check_li_spacing(self, err):
+        """li1 shapes of different nets must keep li.3 spacing (catches hand-drawn shapes too)."""
+        items = [(n, r) for n, rs in self.nets.items() for r in rs]
+        for i, (na, a) in enumerate(items):
+            for nb, b in items[i + 1:]:
+                if na == nb:
+                    continue
+                dx = max(b[0] - a[2], a[0] - b[2], 0)
+                dy = max(b[1] - a[3], a[1] - b[3], 0)
+                if (dx * dx + dy * dy) ** 0.5 < T.LI_SP - 1e-9 and not (dx > 0 and dy > 0 and max(dx, dy) >= T.LI_SP):
+                    raise err(f"li1 of {na} and {nb} closer than {T.LI_SP} at {a} / {b}")
 
     def _extend_for_tracks(self, net, seg, lo, hi, others):
         if len(T.track_hits([(seg[0], T.BAND_Y[0], seg[1], T.BAND_Y[1])] + others)) >= 2:

@@ -77,4 +77,26 @@ extract all
     p = _magic(script, workdir, cell, "magic-extract-pex" if parasitic else "magic-extract")
     if not out.exists() or ".subckt" not in out.read_text():
         raise ToolError(cell, "magic-extract", "no netlist written:\n" + (p.stdout + p.stderr)[-1500:])
+    out.write_text(canonical(out.read_text()))
     return out
+
+
+def canonical(text: str) -> str:
+    """Magic writes parasitic capacitors (and sometimes devices) in hash order; sort them so that the same
+    layout always gives the same netlist, and the same simulation, byte for byte."""
+    out, body = [], []
+    for line in text.splitlines():
+        if line.startswith("X") or line.startswith("C"):
+            body.append(line)
+            continue
+        if line.startswith(".ends"):
+            devs = [f"X{i} {rest}" for i, rest in enumerate(sorted(l.split(None, 1)[1] for l in body if l.startswith("X")))]
+            caps = []
+            for l in body:
+                if l.startswith("C"):
+                    w = l.split()
+                    caps.append((tuple(sorted(w[1:3])), w[3]))
+            out += devs + [f"C{i} {a} {b} {v}" for i, ((a, b), v) in enumerate(sorted(caps))]
+            body = []
+        out.append(line)
+    return "\n".join(out) + "\n"

@@ -17,3 +17,44 @@ def artifacts(specs):
 def pytest_generate_tests(metafunc):
     if "cell" in metafunc.fixturenames:
         metafunc.parametrize("cell", [s.short for s in cells.all_specs()])
+
+
+# ------------------------------------------------------------------ end-of-run summary (issue: landing check)
+import re
+import time
+from collections import defaultdict
+
+_REPORTS = []
+_T0 = time.time()
+
+
+def pytest_runtest_logreport(report):
+    _REPORTS.append((report.nodeid, report.when, report.outcome, report.duration))
+
+
+def pytest_terminal_summary(terminalreporter):
+    names = {s.short for s in cells.all_specs()}
+    grid = defaultdict(dict)          # cell -> check -> outcome
+    stage = defaultdict(float)        # test file -> seconds (summed over workers)
+    for nodeid, when, outcome, dur in _REPORTS:
+        f, _, rest = nodeid.partition("::")
+        check = f.split("/")[-1].removeprefix("test_").removesuffix(".py") + ":" + rest.split("[")[0].removeprefix("test_")
+        stage[f.split("/")[-1]] += dur
+        if when != "call" and outcome == "passed":
+            continue
+        params = re.findall(r"[\[-]([a-z]+_\d+)", rest)
+        cell = next((p for p in params if p in names), "(library)")
+        prev = grid[cell].get(check)
+        grid[cell][check] = "FAIL" if outcome == "failed" or prev == "FAIL" else outcome
+    w = terminalreporter
+    w.section("flopmux summary: checks per cell")
+    for cell in sorted(grid):
+        res = grid[cell]
+        bad = sorted(c for c, o in res.items() if o == "FAIL")
+        w.write_line(f"{cell:12s} {sum(o == 'passed' for o in res.values()):3d} passed, "
+                     f"{len(bad)} failed, {sum(o == 'skipped' for o in res.values())} skipped"
+                     + (f"  FAILED: {', '.join(bad)}" if bad else ""))
+    w.section("flopmux summary: time per stage (test file, summed over workers)")
+    for f, t in sorted(stage.items(), key=lambda x: -x[1]):
+        w.write_line(f"{f:32s} {t:7.1f} s")
+    w.write_line(f"{'wall time':32s} {time.time() - _T0:7.1f} s")

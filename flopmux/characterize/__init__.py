@@ -59,6 +59,10 @@ def assemble(spec, corner_name, fragments):
                   for k in ("rise_transition", "fall_transition") for row in t[k] for x in row]
             if tr:
                 pin["max_transition"] = max(tr)
+                cap = D.transition_limited_load(pin["timing"].values())
+                if cap is not None and cap < pin["max_capacitance"]:
+                    pin["max_capacitance"] = cap
+                    pin["max_transition"] = D.INPUT_MAX_TRANSITION
     return r
 
 

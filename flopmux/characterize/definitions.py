@@ -120,3 +120,26 @@ def kit_attr(cell, pin, attr, corner_name):
 
 def max_capacitance(spec, pin, corner_name):
     return kit_attr(kit_cell(spec), pin, "max_capacitance", corner_name)
+
+
+def transition_limited_load(timings):
+    """max_capacitance of an output: the largest load at which no output transition in any of its arcs'
+    tables (any input slew) exceeds INPUT_MAX_TRANSITION, so a driven pin never exceeds its input limit.
+    Linear interpolation between load points; None when the whole table stays within the limit."""
+    lim = INPUT_MAX_TRANSITION
+    best = None
+    for t in timings:
+        loads = t["index_2"]
+        for key in ("rise_transition", "fall_transition"):
+            worst = [max(row[j] for row in t[key]) for j in range(len(loads))]
+            if worst[-1] <= lim:
+                continue
+            j = next(j for j, w in enumerate(worst) if w > lim)
+            if j == 0:
+                cap = loads[0]
+            else:
+                f = (lim - worst[j - 1]) / (worst[j] - worst[j - 1])
+                cap = loads[j - 1] + f * (loads[j] - loads[j - 1])
+            cap = float(f"{cap:.6f}")
+            best = cap if best is None else min(best, cap)
+    return best

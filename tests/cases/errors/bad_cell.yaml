@@ -1,0 +1,2 @@
+family: bad
+pins: [A, Y

@@ -1,0 +1,2 @@
+def build(cell, p):
+    raise RuntimeError("deliberate failure in a layout source (test case)")

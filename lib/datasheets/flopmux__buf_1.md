@@ -11,7 +11,7 @@ Buffer
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.001718 | 0.001678 |
+| A | input | 0.001717 | 0.001678 |
 | X | output | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | |
 | VPB, VNB | nwell, pwell | | |
@@ -36,7 +36,7 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.002776 | !A: 0.00276388, A: 0.00278809 | X(A): 0.01467 / 0.00370 |
+| tt_025C_1v80 | 0.002776 | !A: 0.00276385, A: 0.00278807 | X(A): 0.01467 / 0.00370 |
 | ss_100C_1v60 | 0.007954 | !A: 0.005764, A: 0.0101445 | X(A): 0.01193 / 0.00310 |
 
 ## Layout

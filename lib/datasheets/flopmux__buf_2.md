@@ -11,7 +11,7 @@ Buffer
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.002025 | 0.001975 |
+| A | input | 0.002024 | 0.001974 |
 | X | output | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | |
 | VPB, VNB | nwell, pwell | | |
@@ -36,8 +36,8 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.004287 | !A: 0.00553295, A: 0.00304166 | X(A): 0.01957 / 0.00959 |
-| ss_100C_1v60 | 0.010531 | !A: 0.00678283, A: 0.0142788 | X(A): 0.01582 / 0.00766 |
+| tt_025C_1v80 | 0.004287 | !A: 0.00553315, A: 0.00304157 | X(A): 0.01955 / 0.00956 |
+| ss_100C_1v60 | 0.010531 | !A: 0.00678274, A: 0.0142788 | X(A): 0.01582 / 0.00766 |
 
 ## Layout
 

@@ -11,7 +11,7 @@ Buffer
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.002438 | 0.002389 |
+| A | input | 0.002438 | 0.002390 |
 | X | output | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | |
 | VPB, VNB | nwell, pwell | | |
@@ -36,8 +36,8 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.007280 | !A: 0.011034, A: 0.0035262 | X(A): 0.03080 / 0.02215 |
-| ss_100C_1v60 | 0.019273 | !A: 0.0133385, A: 0.0252068 | X(A): 0.02495 / 0.01761 |
+| tt_025C_1v80 | 0.007280 | !A: 0.011034, A: 0.00352623 | X(A): 0.03081 / 0.02216 |
+| ss_100C_1v60 | 0.019273 | !A: 0.0133384, A: 0.0252067 | X(A): 0.02496 / 0.01761 |
 
 ## Layout
 

@@ -11,7 +11,7 @@ Inverter
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.002413 | 0.002362 |
+| A | input | 0.002414 | 0.002362 |
 | Y | output | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | |
 | VPB, VNB | nwell, pwell | | |
@@ -36,7 +36,7 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.001457 | !A: 0.000205364, A: 0.0027082 | Y(A): 0.01488 / -0.00871 |
+| tt_025C_1v80 | 0.001457 | !A: 0.000205364, A: 0.0027082 | Y(A): 0.01487 / -0.00872 |
 | ss_100C_1v60 | 0.005347 | !A: 0.00676137, A: 0.00393201 | Y(A): 0.01198 / -0.00668 |
 
 ## Layout

@@ -11,7 +11,7 @@ Inverter
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.004685 | 0.004576 |
+| A | input | 0.004686 | 0.004577 |
 | Y | output | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | |
 | VPB, VNB | nwell, pwell | | |
@@ -36,8 +36,8 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.002912 | !A: 0.000409185, A: 0.00541434 | Y(A): 0.01978 / -0.01097 |
-| ss_100C_1v60 | 0.006963 | !A: 0.0106376, A: 0.00328869 | Y(A): 0.01593 / -0.00830 |
+| tt_025C_1v80 | 0.002912 | !A: 0.000409185, A: 0.00541434 | Y(A): 0.01977 / -0.01096 |
+| ss_100C_1v60 | 0.006963 | !A: 0.0106376, A: 0.00328874 | Y(A): 0.01593 / -0.00830 |
 
 ## Layout
 

@@ -11,7 +11,7 @@ Inverter
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.009264 | 0.009053 |
+| A | input | 0.009263 | 0.009053 |
 | Y | output | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | |
 | VPB, VNB | nwell, pwell | | |
@@ -36,8 +36,8 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.005823 | !A: 0.000818333, A: 0.0108286 | Y(A): 0.03106 / -0.01419 |
-| ss_100C_1v60 | 0.013926 | !A: 0.0212748, A: 0.00657718 | Y(A): 0.02511 / -0.01048 |
+| tt_025C_1v80 | 0.005824 | !A: 0.000818408, A: 0.0108287 | Y(A): 0.03106 / -0.01418 |
+| ss_100C_1v60 | 0.013926 | !A: 0.0212751, A: 0.00657722 | Y(A): 0.02511 / -0.01048 |
 
 ## Layout
 
