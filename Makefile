@@ -3,7 +3,7 @@ PY      := .venv/bin/python
 NPROC   := $(shell nproc)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all lib cell test bench clean venv
+.PHONY: all lib cell test bench clean venv report-cells
 all: lib
 
 .venv/stamp: requirements.txt
@@ -28,3 +28,6 @@ bench: .venv/stamp
 
 clean:
 	rm -rf build
+
+report-cells: .venv/stamp
+	$(PY) -m flopmux.report

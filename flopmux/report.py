@@ -1,0 +1,48 @@
+"""`make report-cells`: reports/cells.md, each library cell against the kit's cell of the same function:
+area, and delays read from both Liberty files at one stated table point (bilinear interpolation)."""
+import sys
+from pathlib import Path
+from . import cells
+from .tools import KIT_LIB
+from .views.datasheet import Lib, cell_data, DS_SLEW, DS_LOAD
+
+KIT_EQUIV = {"inv": "inv", "buf": "buf", "tie": "conb"}
+CORNER = "tt_025C_1v80"
+
+
+def kit_name(spec):
+    fam = KIT_EQUIV.get(spec.family)
+    return f"sky130_fd_sc_hd__{fam}_{spec.drive}" if fam else None
+
+
+def main(out=cells.ROOT / "reports" / "cells.md"):
+    ours = Lib(cells.ROOT / "lib" / f"flopmux__{CORNER}.lib")
+    kit = Lib(KIT_LIB / f"sky130_fd_sc_hd__{CORNER}.lib")
+    rows = ["# Library cells against the kit's (written by `make report-cells`)", "",
+            f"Delays from `lib/flopmux__{CORNER}.lib` and the kit's `sky130_fd_sc_hd__{CORNER}.lib`, "
+            f"at input transition {DS_SLEW} ns and output load {DS_LOAD} pF (bilinear interpolation).", "",
+            "| cell | sites | area um2 | kit cell | kit area um2 | area ratio | arc | rise ns (kit) | fall ns (kit) |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for s in cells.all_specs():
+        d = cell_data(ours, s.name)
+        k = kit_name(s)
+        kd = cell_data(kit, k) if k else None
+        arcs = d["arcs"] or [None]
+        for n, a in enumerate(arcs):
+            ka = None
+            if a and kd:
+                ka = next((x for x in kd["arcs"] if x["to"] == a["to"] and x["from"] == a["from"]), None)
+            fmt = lambda v: f"{v[0]:.4f}" if v else "-"
+            rise = f"{fmt(a.get('cell_rise'))} ({fmt(ka.get('cell_rise')) if ka else '-'})" if a else "-"
+            fall = f"{fmt(a.get('cell_fall'))} ({fmt(ka.get('cell_fall')) if ka else '-'})" if a else "-"
+            head = (f"| {s.name} | {s.params['sites']} | {d['area']:.3f} | {k or '-'} | "
+                    f"{kd['area']:.3f} | {d['area'] / kd['area']:.2f} |" if kd else
+                    f"| {s.name} | {s.params['sites']} | {d['area']:.3f} | - | - | - |") if n == 0 else "| | | | | | |"
+            rows.append(f"{head} {a['from'] + '->' + a['to'] if a else '-'} | {rise} | {fall} |")
+    Path(out).parent.mkdir(exist_ok=True)
+    Path(out).write_text("\n".join(rows) + "\n")
+    print(Path(out).read_text())
+
+
+if __name__ == "__main__":
+    sys.exit(main())
