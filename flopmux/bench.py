@@ -6,21 +6,25 @@ import shutil
 import subprocess
 import sys
 import time
+from pathlib import Path
 from . import cells, library
 
 
-def _timed(cmd):
+def _timed(cmd, env):
     t = time.time()
-    p = subprocess.run(cmd, cwd=cells.ROOT, capture_output=True, text=True)
+    p = subprocess.run(cmd, cwd=cells.ROOT, capture_output=True, text=True, env=env)
     return time.time() - t, p.returncode, (p.stdout + p.stderr).strip().splitlines()[-1:]
 
 
 def main():
     n = len(os.sched_getaffinity(0))
-    shutil.rmtree(cells.BUILD, ignore_errors=True)
-    out = cells.BUILD / "bench-lib"
-    t_build, rc_b, tail_b = _timed([sys.executable, "-m", "flopmux", "build", "--jobs", str(n), "--out", str(out)])
-    t_test, rc_t, tail_t = _timed([sys.executable, "-m", "pytest", "-n", str(n), "-q", "tests"])
+    import tempfile
+    fresh = Path(tempfile.mkdtemp(prefix="flopmux-bench-"))        # an empty build folder: nothing reused
+    env = dict(os.environ, FLOPMUX_BUILD=str(fresh / "build"))
+    out = fresh / "lib"
+    t_build, rc_b, tail_b = _timed([sys.executable, "-m", "flopmux", "build", "--jobs", str(n), "--out", str(out)], env)
+    t_test, rc_t, tail_t = _timed([sys.executable, "-m", "pytest", "-n", str(n), "-q", "tests"], env)
+    shutil.rmtree(fresh, ignore_errors=True)
     specs = cells.all_specs()
     rep = cells.ROOT / "reports" / "bench.md"
     rep.parent.mkdir(exist_ok=True)
@@ -28,7 +32,7 @@ def main():
         "# Build and test wall time (written by `make bench`)", "",
         f"Machine: {n} cores usable, Python {platform.python_version()}; {len(specs)} cells.", "",
         "| stage | wall time (s) | result |", "|---|---|---|",
-        f"| build from source + all views (clean build/) | {t_build:.0f} | {'ok' if rc_b == 0 else 'FAILED'} |",
+        f"| build from source + all views (empty build folder) | {t_build:.0f} | {'ok' if rc_b == 0 else 'FAILED'} |",
         f"| pytest, every check (-n {n}) | {t_test:.0f} | {'ok' if rc_t == 0 else 'FAILED'}: {' '.join(tail_t)} |",
         f"| total | {t_build + t_test:.0f} | |", ""]))
     print(rep.read_text())

@@ -1,6 +1,7 @@
 """Cell sources: cells/<family>/cell.yaml (spec), <family>_<drive>.sch (xschem), layout.py (generator)."""
 from __future__ import annotations
 import importlib.util
+import os
 from dataclasses import dataclass
 from pathlib import Path
 import yaml
@@ -10,7 +11,7 @@ from .tools import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-BUILD = ROOT / "build"
+BUILD = Path(os.environ.get("FLOPMUX_BUILD", ROOT / "build")).resolve()   # overridable: make bench uses a fresh one
 
 
 @dataclass
