@@ -31,13 +31,29 @@ class Job:
     timeout: int = 600
 
 
+@dataclass
+class Adaptive:
+    """A sequence of dependent ngspice runs (e.g. a bisection): `fn(sim)` calls sim(Job) -> results as often as
+    it needs and returns its own result. Runs in one worker of run_many, decks in the same folder. `cost`:
+    scheduling weight (larger starts first)."""
+    name: str
+    cell: str
+    step: str
+    fn: object
+    cost: int = 1
+
+    def run(self, workdir):
+        return self.fn(lambda job: run_job(job, workdir))
+
+
 MODEL_CACHE = Path(__file__).resolve().parent.parent / "build" / "models"
 
 
 def models(process, devices):
     """A model file equivalent to `.lib MODELS process` for netlists using only `devices` (sky130_fd_pr__*
-    subcircuits of continuous/models_fet.spice): the corner's .param lines, parameter files and global
-    models, plus only those device blocks. Loads in ~0.3 s instead of ~4 s; ngspice results are identical
+    subcircuits of continuous/models_fet.spice, or of the corner's legacy files for the kit cells'
+    special_nfet_01v8): the corner's .param lines, parameter files and global models, plus only those device
+    blocks. Loads in ~0.3 s instead of ~4 s; ngspice results are identical
     (tests/test_char_ngspice.py). Returns None (use the full .lib) when a device is not found there."""
     src = MODELS.read_text()
     m = re.search(rf"^\.lib {process}\s*\n(.*?)^\.endl", src, re.M | re.S)
@@ -58,16 +74,37 @@ def models(process, devices):
         if f.name.startswith("parameters_") or f.name == "models_global.spice":
             text += f.read_text() + "\n"
         elif f.name == "models_fet.spice":
+            fet = f.read_text()
             for d in devices:
-                b = re.search(rf"^\.subckt\s+{d}\s.*?^\.ends\b[^\n]*\n", f.read_text(), re.M | re.S)
-                if not b:
+                b = re.search(rf"^\.subckt\s+{d}\s.*?^\.ends\b[^\n]*\n", fet, re.M | re.S)
+                if b:
+                    text += b.group(0)
+                    continue
+                legacy = _legacy_device(process, d)       # e.g. special_nfet_01v8 of the kit's own cells
+                if legacy is None:
                     return None
-                text += b.group(0)
+                text += legacy
     MODEL_CACHE.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(text)
     tmp.replace(out)
     return out
+
+
+def _legacy_device(process, device):
+    """Text of the corner's legacy (corners/<process>.spice) model files for `device`: its
+    `<device>__<process>.pm3.spice` and `<device>__mismatch.corner.spice` in the corner file's order, or None when the corner file has no
+    such pair. The kit's standard-cell netlists use sky130_fd_pr__special_nfet_01v8 (latch pass gates), which
+    the .lib pulls from there rather than from models_fet.spice."""
+    corner = MODELS.parent / "corners" / f"{process}.spice"
+    if not corner.exists():
+        return None
+    incs = re.findall(r'^\.include\s+"?([^"\s]+)"?', corner.read_text(), re.M)
+    want = [f"{device}__{process}.pm3.spice", f"{device}__mismatch.corner.spice"]
+    files = [(corner.parent / i).resolve() for i in incs if Path(i).name in want]
+    if sorted(f.name for f in files) != sorted(want) or not all(f.exists() for f in files):
+        return None
+    return "".join(f.read_text() + "\n" for f in files)
 
 
 def devices_of(netlists):
@@ -90,6 +127,29 @@ def subckt_ports(netlist, name):
     if not m:
         raise ToolError(name, "netlist", f"no .subckt {name} in {netlist}")
     return [p for p in m.group(1).split() if "=" not in p]
+
+
+def internal_nodes(netlist, name):
+    """Nets of .subckt `name` that are not ports (device lines X/M: 4 terminals, C/R: 2), lower case, sorted.
+    ToolError when the subcircuit instantiates another subcircuit (not flat)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s.*?$(.*?)^\s*\.ends", text, re.M | re.I | re.S)
+    if not m:
+        raise ToolError(name, "netlist", f"no .subckt {name} in {netlist}")
+    ports = {p.lower() for p in subckt_ports(netlist, name)}
+    nets = set()
+    for line in m.group(1).splitlines():
+        w = line.split()
+        if not w or w[0][0] in "*.":
+            continue
+        kind = w[0][0].upper()
+        if kind in "XM":
+            if not any(t.startswith("sky130_fd_pr__") for t in w):
+                raise ToolError(name, "netlist", f"not flat: {line.strip()}")
+            nets.update(w[1:5])
+        elif kind in "CR":
+            nets.update(w[1:3])
+    return sorted({n.lower() for n in nets} - ports - {"0"})
 
 
 def instance(inst, cell, ports, nets):
@@ -130,7 +190,8 @@ def run_job(job: Job, workdir) -> dict:
 
 
 def run_many(jobs, workdirs, n=None):
-    """Run jobs in parallel (n processes, default os.cpu_count()); results in order. `workdirs` per job."""
+    """Run jobs (Job or Adaptive) in parallel (n processes, default os.cpu_count()); results in order. `workdirs` per job."""
     jobs = list(jobs)
+    one = lambda job, wd: job.run(wd) if isinstance(job, Adaptive) else run_job(job, wd)
     with ThreadPoolExecutor(max(1, n or os.cpu_count() or 1)) as ex:
-        return list(ex.map(run_job, jobs, workdirs))
+        return list(ex.map(one, jobs, workdirs))

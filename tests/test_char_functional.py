@@ -4,7 +4,7 @@ import functools
 from concurrent.futures import ThreadPoolExecutor
 import pytest
 from flopmux import cells
-from flopmux.characterize import functional
+from flopmux.characterize import functional, logic
 from flopmux.names import LIB_CORNERS
 from char_support import netlists, TMP  # noqa: F401 (fixtures)
 
@@ -22,8 +22,13 @@ def _all(nl_items):
 def test_extracted_netlist_matches_verilog(netlists, cell, corner):
     r = _all(tuple(sorted(netlists.items())))[(corner, cell)]
     assert r["passed"], r["mismatches"]
-    n_in = sum(d == "input" for d in cells.get(cell).pins.values())
-    assert r["vectors"] == (2 ** (n_in + 1) - 1 if n_in else 1)
+    s = cells.get(cell)
+    n_in = sum(d == "input" for d in s.pins.values())
+    if logic.describe(s):                          # stored cells: the walk of functional.vectors + retention
+        assert r["vectors"] == len(functional.vectors(s)) and r["unchecked"] <= 2
+        assert r["retention"] == len(functional.retention_cases(s)) >= 2
+    else:
+        assert r["vectors"] == (2 ** (n_in + 1) - 1 if n_in else 1) and r["unchecked"] == 0
 
 
 def _swap(text, a, b):

@@ -70,9 +70,14 @@ def test_values_as_characterised(char_data, corner, tmp_path):
         assert [_s(g.args[0]) for g in c.get_groups("pg_pin")] == ["VGND", "VNB", "VPB", "VPWR"]
         for pname, p in r["pins"].items():
             g = next(x for x in c.get_groups("pin") if _s(x.args[0]) == pname)
-            for rel, t in p.get("timing", {}).items():
-                tg = next(x for x in g.get_groups("timing") if _s(x["related_pin"]) == rel)
+            for key, t in p.get("timing", {}).items():
+                rel = t.get("related_pin", key)
+                tg = next(x for x in g.get_groups("timing")
+                          if _s(x["related_pin"]) == rel and _s(x["timing_type"]) == t["timing_type"])
                 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    if not isinstance(t.get(k), list):          # one-sided (clear) / scalar (disable) arcs
+                        assert isinstance(t.get(k), (float, type(None))), (name, key, k)
+                        continue
                     got = [[float(v) for v in row] for row in tg.get_groups(k)[0].get_array("values")]
                     assert sum(got, []) == pytest.approx(sum(t[k], []), abs=1e-9)
 

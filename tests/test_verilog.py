@@ -44,8 +44,12 @@ def test_models_compile_and_simulate(defs, tmp_path):
     lines = r.stdout.splitlines()
     for s in specs:
         ins, outs = logic.inputs(s), logic.outputs(s)
+        if logic.describe(s):          # stored cells: sequences in test_char_seq_func / the functional check
+            continue
+        tri = logic.tristate(s)
         for k, st in enumerate(logic.states(ins)):
-            want = " ".join(str(logic.evaluate(s.data["function"][o], st)) for o in outs)
+            want = " ".join("z" if o in tri and st[tri[o][0]] != tri[o][1]
+                            else str(logic.evaluate(s.data["function"][o], st)) for o in outs)
             assert f"V {s.short} {k} {want}" in lines, (s.short, st)
         if power:                                    # VPWR low: every output unknown
             assert f"OFF {s.short} " + " ".join("x" for _ in outs) in lines

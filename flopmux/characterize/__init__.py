@@ -44,19 +44,26 @@ def assemble(spec, corner_name, fragments):
     if list(leak) == [""]:                      # no inputs: a single state, no `when` groups
         r["leakage"] = {}
     fn = spec.data.get("function", {})
+    seq = logic.describe(spec)
+    if seq:
+        r[seq.kind] = {"state": list(logic.STATE_VARS),
+                       "attrs": {k: logic.to_liberty_bare(e) for k, e in seq.group}}
+    clocks = logic.clocks(spec)
     for p, d in spec.pins.items():
         pin = r["pins"].setdefault(p, {})
         pin["direction"] = d
         if d == "input":
             pin["max_transition"] = D.INPUT_MAX_TRANSITION
+            if p in clocks:
+                pin["clock"] = True
             if "rise_capacitance" in pin:
                 pin["capacitance"] = (pin["rise_capacitance"] + pin["fall_capacitance"]) / 2
         else:
             if p in fn:
-                pin["function"] = logic.to_liberty(fn[p])
+                pin["function"] = (fn[p].strip() if fn[p].strip() in logic.STATE_VARS else logic.to_liberty(fn[p]))
             pin.setdefault("max_capacitance", D.max_capacitance(spec, p, corner_name))
-            tr = [x for t in pin.get("timing", {}).values()
-                  for k in ("rise_transition", "fall_transition") for row in t[k] for x in row]
+            tr = [x for t in pin.get("timing", {}).values() for k in ("rise_transition", "fall_transition")
+                  if isinstance(t.get(k), list) for row in t[k] for x in row]
             if tr:
                 pin["max_transition"] = max(tr)
                 cap = D.transition_limited_load(pin["timing"].values())
@@ -69,7 +76,8 @@ def assemble(spec, corner_name, fragments):
 def _execute(tasks, workdir, jobs):
     """tasks: [(key, spec, corner, [(Job, collect)])] -> {key: cell dict}; all decks in one pool."""
     flat = [(key, j) for key, _, _, jcs in tasks for job, _ in jcs for j in (job if isinstance(job, list) else [job])]
-    order = sorted(range(len(flat)), key=lambda n: -len(flat[n][1].expect))   # big decks first: better packing
+    cost = lambda j: j.cost if isinstance(j, ngspice.Adaptive) else len(j.expect)
+    order = sorted(range(len(flat)), key=lambda n: -cost(flat[n][1]))   # big decks first: better packing
     res = ngspice.run_many([flat[n][1] for n in order], [Path(workdir) / flat[n][0][0] / flat[n][0][1] for n in order], jobs)
     byname = {flat[n][1].name: r for n, r in zip(order, res)}
     frags = {}

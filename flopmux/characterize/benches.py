@@ -2,9 +2,10 @@
 (job, collect) pairs, job an ngspice.Job or a list of them (all independent decks); `collect(results) -> dict`
 (results: the job's {name: value}, or a list of them) is a fragment deep-merged into the cell's result.
 
-Registered now: static (leakage per input state), comb_timing (delay/transition/power tables, input
-capacitance per combinational arc), tie_dc (constant-output levels under load). Sequential cells add
-their own benches here (e.g. clk_to_q, setup_hold using definitions.SETUP_HOLD_PUSHOUT).
+Registered here: static (leakage per input state), comb_timing (delay/transition/power tables, input
+capacitance per combinational arc), tie_dc (constant-output levels under load); in sequential.py (imported
+at the end of this module): seq_static, clk_to_q, seq_pins, setup_hold, min_pulse, tristate. A job may also be
+an ngspice.Adaptive (dependent runs, e.g. a bisection) whose result is whatever its function returns.
 """
 from __future__ import annotations
 from dataclasses import dataclass
@@ -31,6 +32,10 @@ def benches_for(spec):
         return list(spec.data["benches"])
     if not logic.inputs(spec):
         return ["static", "tie_dc"]
+    if logic.describe(spec):
+        return ["seq_static", "clk_to_q", "seq_pins", "setup_hold", "min_pulse"]
+    if logic.tristate(spec):
+        return ["static", "comb_timing", "tristate"]
     return ["static", "comb_timing"]
 
 
@@ -109,16 +114,18 @@ def tie_dc(ctx: Ctx):
 
 
 # ---------------------------------------------------------------- combinational arcs
-def arc_job(ctx: Ctx, arc, points, tag=""):
+def arc_job(ctx: Ctx, arc, points, tag="", follows=None):
     """One deck holding an instance per (slew index, load index) in `points`, each driven by its own ramp
     (input rises at t1, falls at t2) with its own VPWR source. Returns (Job, parse) where parse(results)
     gives {(i, j): {cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power,
-    rise_capacitance, fall_capacitance}} in ns / pJ / pF."""
+    rise_capacitance, fall_capacitance}} in ns / pJ / pF. `follows`: whether the output moves with the input
+    (default: from the output's function; given for a stored output, e.g. a latch's data arc)."""
     out, inp, side, sense = arc
     v, spec = ctx.vdd, ctx.spec
     slews, loads = D.slew_axis(), D.load_axis(D.max_capacitance(spec, out, ctx.corner_name))
-    f = spec.data["function"][out]
-    follows = logic.evaluate(f, {**side, inp: 1}) > logic.evaluate(f, {**side, inp: 0})
+    if follows is None:
+        f = spec.data["function"][out]
+        follows = logic.evaluate(f, {**side, inp: 1}) > logic.evaluate(f, {**side, inp: 0})
     W = D.EDGE_SETTLE[ctx.corner.process] + max(D.ramp(slews[i]) for i, _ in points)
     t1, t2 = D.EDGE_START, D.EDGE_START + W
     body, ctl, expect = "", f"tran {D.TRAN_STEP} {t2 + W:g}n\n", []
@@ -187,3 +194,6 @@ def comb_timing(ctx: Ctx):
                       "internal_power": {inp: {**ax, "rise_power": tab("rise_power"),
                                                "fall_power": tab("fall_power")}}}}}
         yield [r[0] for r in rows], collect
+
+
+from . import sequential  # noqa: E402,F401  (registers the stored-cell and three-state benches)

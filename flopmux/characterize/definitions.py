@@ -83,12 +83,57 @@ FUNC_SLEW = 0.05           # ns (20-80 %)
 FUNC_LOAD = 0.010          # pF on every output
 FUNC_SAMPLE = 0.9          # fraction of the period after the vector is applied
 FUNC_VIL, FUNC_VIH = 0.2, 0.8
+# stored cells: retention holds of the functional check (ns); a node held only by its charge decays in ~1 ms
+# through leakage and the deck's rshunt (1e12 Ohm to ground on every node)
+FUNC_RETENTION = 5e6
 
-# sequential cells (later): setup/hold = data-to-clock offset that pushes CLK->Q out by 10 %
+# sequential cells: setup/hold = data-to-clock offset that pushes CLK->Q out by 10 %
 SETUP_HOLD_PUSHOUT = 0.10
+# Precisely (sequential.Probe): a constraint (setup, hold, recovery, removal; min_pulse_width with the pulse
+# width as offset) is the smallest offset, 50 % to 50 %, at which the cell stores the right value and the
+# delay to the output (clock -> Q for a ff, data -> Q for a latch's setup, the pulse's capturing / forcing edge
+# for a pulse) is at most (1 + SETUP_HOLD_PUSHOUT) x its value at the relaxed offset of the same deck-set.
+# Wrong capture, an output crossing 50 % the wrong way, or no output edge count as failure; where the output
+# must not move (latch hold, removal) only those count. Written as Liberty violation_delay_degrade_pct.
+VIOLATION_DELAY_DEGRADE_PCT = 100 * SETUP_HOLD_PUSHOUT
+# bisection: BISECT_POINTS offsets per deck (one ngspice process), rounds narrow the bracket [largest failing,
+# smallest passing] until it is at most BISECT_RES ns wide; the result is its passing end. The first round's
+# span (sequential.constraint_probes) is widened by its own width up to BISECT_WIDEN times to find a bracket
+BISECT_POINTS = 3
+BISECT_RES = 0.002
+BISECT_MAX_ROUNDS = 8
+BISECT_WIDEN = 3
+# bisection decks' maximum time step: delays within 0.2 % of TRAN_STEP's (the pass/fail verdict compares
+# delays of one deck), at half the cost
+BISECT_TRAN_STEP = "50p"
+# relaxed offset: both ramps complete plus this margin (ns)
+RELAXED_MARGIN = 0.6
+# constraint tables: 3x3 over (related pin transition, constrained pin transition), the kit's vio_3_3_1 /
+# constraint_3_0_1 axes; output load while measuring them (pF)
+CONSTRAINT_AXIS = (0.01, 0.5, 1.5)
+CONSTRAINT_LOAD = 0.0034345540
+CONSTRAINT_SETTLE = {"tt": 1.2, "ss": 2.0, "ff": 1.0, "sf": 1.6, "fs": 1.6}   # ns after the last edge
+# programming of a stored value before each measurement (logic.program): one edge per PROG_STEP at PROG_SLEW
+PROG_STEP = 0.6
+PROG_SLEW = 0.02
+# input pins of stored cells: energy / charge window after an input edge besides its ramp (ns)
+INPUT_SETTLE = 2.0
+# three-state outputs (sequential._tristate_job): enable arc: a switch (1 Ohm) holds the output at the opposite
+# rail until TRI_RELEASE ns before the enable edge, then it floats and is driven (50 %-50 % delay, 20-80 %
+# transition); disable arc: the output held at VDD/2 by an ideal source, delay = enable-pin 50 % to the driver's
+# current into it falling to TRI_DISABLE_FRAC of its enabled value (load-independent); transitions 0 (scalar),
+# as the kit writes them
+TRI_RELEASE = 0.2
+TRI_DISABLE_FRAC = 0.1
+# functional check of a three-state output: two instances, output pulled by FUNC_TRI_R to VDD in one and to
+# ground in the other, no other load; both high -> 1, both low -> 0, following the pulls -> z. 200 kOhm: a
+# floating output (its own few fF) passes 80 % within the sample time (R C < FUNC_PERIOD * FUNC_SAMPLE / ln 5
+# for up to ~5 fF); a driver of up to ~50 kOhm on-resistance stays above 80 % against it
+FUNC_TRI_R = 200e3
 
 # kit equivalents (family -> kit family): max_capacitance per drive is read from the kit lib of the same corner
-KIT_EQUIV = {"inv": "inv", "buf": "buf", "tie": "conb"}
+KIT_EQUIV = {"inv": "inv", "buf": "buf", "tie": "conb", "tcff": "dfxtp", "tgff": "dfxtp", "tcffr": "dfrtp",
+             "cfglat": "dlxtp", "rbtri": "ebufn"}
 
 
 def kit_cell(spec):
@@ -131,6 +176,8 @@ def transition_limited_load(timings):
     for t in timings:
         loads = t["index_2"]
         for key in ("rise_transition", "fall_transition"):
+            if not isinstance(t.get(key), list):          # one-sided arc (clear) or scalar (three_state_disable)
+                continue
             worst = [max(row[j] for row in t[key]) for j in range(len(loads))]
             if worst[-1] <= lim:
                 continue

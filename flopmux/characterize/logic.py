@@ -1,9 +1,31 @@
 """Cell functions from cell.yaml (Verilog-style: ! & | ^ ( ) 1'b0 1'b1): pins, arcs, timing sense, syntax per view.
 Used to plan benches (which input toggles which output, with which side inputs); the functional check takes its
-expected values from the Verilog model run in Icarus, not from here."""
+expected values from the Verilog model run in Icarus, not from here.
+
+cell.yaml keys (all parsed by `describe(spec)` below; combinational cells use only pins + function):
+
+  pins:        {D: input, CLK: input, Q: output}
+  function:    {Q: IQ}                 output function; a stored cell's outputs are IQ or IQ_N, the state
+                                       variables of its Liberty ff / latch group ("IQ", "IQ_N", as the kit)
+  ff:          {clocked_on: CLK, next_state: D, clear: "!RESET_B", preset: "!SET_B"}
+                                       edge-triggered storage (Liberty ff group); clocked_on "CLK" = rising
+                                       edge, "!CLK" = falling; clear / preset optional, asynchronous, each a
+                                       pin or its negation (active level)
+  latch:       {enable: WE, data_in: D, clear: ...}
+                                       level-sensitive storage (Liberty latch group); transparent while
+                                       `enable` is true ("WE": high, "!WE": low)
+  three_state: {Z: "!EN"}              output Z is high impedance while the expression is true (Liberty pin
+                                       `three_state`); a pin or its negation; the function gives Z when driven
+  clocks:      [CLK]                   pins written `clock : true` (default: the ff clock / latch enable)
+
+For the benches next_state / data_in must be a single input pin (the Verilog model takes any expression).
+`describe(spec)` returns a Seq (kind, clock, clock_high, data, clear, preset, out, out_inv) or None; `tristate(spec)`
+gives {out: (pin, level that drives the output)}.
+"""
 from __future__ import annotations
 import itertools
 import re
+from dataclasses import dataclass
 
 _TOK = re.compile(r"\s*(1'b[01]|[A-Za-z_][A-Za-z0-9_]*|[!~&|^()])")
 
@@ -43,6 +65,11 @@ def to_liberty(expr):
     return t if t in ("0", "1") else f"({t})"
 
 
+def to_liberty_bare(expr):
+    """Liberty syntax without the enclosing parentheses (ff / latch group attributes, as the kit writes them)."""
+    return "".join({"~": "!", "1'b1": "1", "1'b0": "0"}.get(x, x) for x in _tokens(expr))
+
+
 def to_verilog(expr):
     return "".join({"!": "~"}.get(x, x) for x in _tokens(expr))
 
@@ -58,9 +85,14 @@ def when(state):
 
 def combinational_arcs(spec):
     """[(out, inp, side_state, sense)]: for each output and each input in its support, a side-input state that
-    makes the output follow the input, and the timing sense over all side states."""
+    makes the output follow the input, and the timing sense over all side states. Outputs of stored state
+    (IQ, IQ_N) have none; a three-state output's side state includes its enabling pin at the driving level."""
     arcs = []
+    tri = tristate(spec)
     for out, expr in spec.data["function"].items():
+        if set(support(expr)) & set(STATE_VARS):
+            continue
+        en = {tri[out][0]: tri[out][1]} if out in tri else {}
         for inp in support(expr):
             others = [p for p in support(expr) if p != inp]
             side, pos, neg = None, True, True
@@ -68,8 +100,136 @@ def combinational_arcs(spec):
                 lo, hi = evaluate(expr, {**s, inp: 0}), evaluate(expr, {**s, inp: 1})
                 pos, neg = pos and hi >= lo, neg and hi <= lo
                 if lo != hi and side is None:
-                    side = s
+                    side = {**s, **en}
             if side is not None:
                 sense = "positive_unate" if pos else "negative_unate" if neg else "non_unate"
                 arcs.append((out, inp, side, sense))
     return arcs
+
+
+# ------------------------------------------------------------------ stored state and three-state outputs
+STATE_VARS = ("IQ", "IQ_N")
+STORAGE_KEYS = ("ff", "latch")
+
+
+@dataclass(frozen=True)
+class Seq:
+    """A stored cell as the benches see it. `clock`: ff clock or latch enable; `clock_high`: True when the
+    rising edge captures (ff) / high is transparent (latch). `clear` / `preset`: (pin, active level) or None.
+    `out`: the output pin carrying the state, `out_inv`: True when it is IQ_N."""
+    kind: str
+    clock: str
+    clock_high: bool
+    data: str
+    clear: tuple = None
+    preset: tuple = None
+    out: str = None
+    out_inv: bool = False
+    group: tuple = ()            # (key, expression) of the cell.yaml group, Liberty order
+
+
+def literal(expr, spec=None):
+    """(pin, level) of "PIN" (1) or "!PIN" (0); ValueError otherwise."""
+    t = _tokens(str(expr))
+    if len(t) == 1 and t[0][0].isalpha():
+        pin, lvl = t[0], 1
+    elif len(t) == 2 and t[0] in "!~" and t[1][0].isalpha():
+        pin, lvl = t[1], 0
+    else:
+        raise ValueError(f"{expr!r}: expected a pin or its negation")
+    if spec is not None and spec.pins.get(pin) != "input":
+        raise ValueError(f"{expr!r}: {pin} is not an input of {spec.short}")
+    return pin, lvl
+
+
+def describe(spec):
+    """Seq of a cell with an `ff:` or `latch:` group, None for a combinational cell; ValueError on a malformed
+    description (unknown keys, both groups, data not a single input, no output of IQ / IQ_N)."""
+    keys = [k for k in STORAGE_KEYS if k in spec.data]
+    if not keys:
+        return None
+    if len(keys) > 1:
+        raise ValueError(f"{spec.short}: both ff and latch given")
+    kind, g = keys[0], dict(spec.data[keys[0]])
+    need = ("clocked_on", "next_state") if kind == "ff" else ("enable", "data_in")
+    allowed = need + ("clear", "preset")
+    bad = [k for k in g if k not in allowed] + [k for k in need if k not in g]
+    if bad:
+        raise ValueError(f"{spec.short}: {kind} group: bad or missing keys {bad} (allowed {allowed})")
+    clock, high = literal(g[need[0]], spec)
+    data, dl = literal(g[need[1]], spec)
+    if not dl:
+        raise ValueError(f"{spec.short}: {need[1]} must be a single input pin for characterisation")
+    outs = [(o, f.strip()) for o, f in spec.data["function"].items() if f.strip() in STATE_VARS]
+    if not outs:
+        raise ValueError(f"{spec.short}: no output with function IQ or IQ_N")
+    out, f = outs[0]
+    return Seq(kind, clock, bool(high), data,
+               literal(g["clear"], spec) if "clear" in g else None,
+               literal(g["preset"], spec) if "preset" in g else None,
+               out, f == "IQ_N", tuple((k, str(g[k])) for k in sorted(g)))
+
+
+def tristate(spec):
+    """{output: (pin, level at which the output is driven)} from `three_state: {Z: "!EN"}` (Z floats while
+    the expression is true)."""
+    out = {}
+    for o, expr in (spec.data.get("three_state") or {}).items():
+        if spec.pins.get(o) != "output":
+            raise ValueError(f"{spec.short}: three_state on {o}, not an output")
+        pin, lvl = literal(expr, spec)
+        out[o] = (pin, 1 - lvl)
+    return out
+
+
+def clocks(spec):
+    """Pins written `clock : true`: cell.yaml `clocks`, default the ff clock / latch enable."""
+    if "clocks" in spec.data:
+        return list(spec.data["clocks"])
+    seq = describe(spec)
+    return [seq.clock] if seq else []
+
+
+def seq_next(seq, q, before, after):
+    """Stored value after the inputs change from `before` to `after` (both complete {pin: 0/1}), from `q`."""
+    for pin_lvl, val in ((seq.clear, 0), (seq.preset, 1)):
+        if pin_lvl and after[pin_lvl[0]] == pin_lvl[1]:
+            return val
+    c = seq.clock
+    if seq.kind == "ff":
+        edge = before[c] != after[c] and after[c] == int(seq.clock_high)
+        return before[seq.data] if edge else q
+    return after[seq.data] if after[c] == int(seq.clock_high) else q
+
+
+def out_value(seq, q):
+    return 1 - q if seq.out_inv else q
+
+
+def inactive(seq):
+    """Input levels (clear / preset released, clock at its idle level) besides data."""
+    st = {seq.clock: 1 - int(seq.clock_high)}
+    for pl in (seq.clear, seq.preset):
+        if pl:
+            st[pl[0]] = 1 - pl[1]
+    return st
+
+
+def program(seq, q):
+    """Input steps (complete states of the storage pins) that leave the cell storing `q`, clock idle and
+    clear / preset released: ff: data = q, clock active edge, clock back idle; latch: open with data = q, close."""
+    idle = {**inactive(seq), seq.data: q}
+    act = {**idle, seq.clock: int(seq.clock_high)}
+    return [idle, act, idle]
+
+
+def storage_states(spec):
+    """[(input state, q)] reachable statically: q forced by an active clear / preset or a transparent latch
+    leaves a single state; the rest have both."""
+    seq, ins = describe(spec), inputs(spec)
+    out = []
+    for st in states(ins):
+        for q in (0, 1):
+            if seq_next(seq, q, st, st) == q:
+                out.append((st, q))
+    return out
