@@ -45,6 +45,7 @@ class Cell:
     access: dict = field(default_factory=dict)     # net -> li1 rects meant for router access
     extra: list = field(default_factory=list)      # explicit li1 rects (net, rect)
     explicit: list = field(default_factory=list)   # explicit shapes (layer, rect, net)
+    psdm: list = None                              # psdm rects replacing the template band (see set_psdm)
 
     @property
     def width(self):
@@ -72,6 +73,11 @@ class Cell:
         self.explicit.append(("li1", (x0, y0, x1, y1), net))
         self.access.setdefault(net, []).append((T.snap(x0), T.snap(y0), T.snap(x1), T.snap(y1)))
 
+    def set_psdm(self, *rects):
+        """Replace the template psdm band by these rects (x0, y0, x1, y1): for poly contacts higher in the gap
+        than the template's (licon.9: poly licon 0.11 from psdm; psdm.5a: p diffusion enclosed by 0.125)."""
+        self.psdm = list(rects)
+
     def pin(self, net, direction):
         self.pins[net] = direction
 
@@ -92,7 +98,8 @@ class Cell:
         self.add("areaid.sc", 0, 0, W, H)
         self.add("nwell", -T.NWELL_X_EXT, T.NWELL_Y[0], W + T.NWELL_X_EXT, T.NWELL_Y[1])
         self.add("nsdm", 0, T.NSDM_Y[0], W, T.NSDM_Y[1])
-        self.add("psdm", 0, T.PSDM_Y[0], W, T.PSDM_Y[1])
+        for r in self.psdm or [(0, T.PSDM_Y[0], W, T.PSDM_Y[1])]:
+            self.add("psdm", *r)
         self.add("hvtp", 0, T.HVTP_Y[0], W, T.HVTP_Y[1])
         self.add("npc", 0, T.NPC_Y[0], W, T.NPC_Y[1])
         for net, yc in (("VGND", 0.0), ("VPWR", H)):

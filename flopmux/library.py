@@ -50,13 +50,16 @@ def build_cells(specs=None, jobs=None, force=False):
     specs = specs or cells.all_specs()
     with _lock():
         stamp = cells.BUILD / f".stamp-{source_hash()}"
-        done = stamp.exists() and not force and all(build.paths(s).pex_spice.exists() for s in specs)
-        if not done:
+        # the stamp lists the cells built from this source state (a `make cell` builds only one of them)
+        built = set(stamp.read_text().splitlines()[1:]) if stamp.exists() and not force else set()
+        todo = [s for s in specs if s.short not in built or not build.paths(s).pex_spice.exists()]
+        if todo:
             with ThreadPoolExecutor(jobs or jobs_default()) as ex:
-                list(ex.map(build.build_cell, specs))
+                list(ex.map(build.build_cell, todo))
             for old in cells.BUILD.glob(".stamp-*"):
                 old.unlink()
-            stamp.write_text(time.strftime("%Y-%m-%d %H:%M:%S\n"))
+            names = sorted(built | {s.short for s in todo})
+            stamp.write_text(time.strftime("%Y-%m-%d %H:%M:%S\n") + "".join(n + "\n" for n in names))
     arts = {}
     for s in specs:
         a = build.paths(s)

@@ -85,7 +85,13 @@ def canonical(text: str) -> str:
     """Magic writes parasitic capacitors (and sometimes devices) in hash order; sort them so that the same
     layout always gives the same netlist, and the same simulation, byte for byte."""
     out, body = [], []
-    for line in text.splitlines():
+    lines = []
+    for line in text.splitlines():          # join continuation lines first: a wrapped instance is one line
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    for line in lines:
         if line.startswith("X") or line.startswith("C"):
             body.append(line)
             continue

@@ -65,4 +65,4 @@ def parse_corner(name: str) -> Corner:
 
 
 CORNERS = {c: parse_corner(c) for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")}
-LIB_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")   # Liberty written for these (issue 2)
+LIB_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")   # Liberty written for these (issues 2, 3)

@@ -5,14 +5,13 @@ from pathlib import Path
 from . import cells
 from .tools import KIT_LIB
 from .views.datasheet import Lib, cell_data, DS_SLEW, DS_LOAD
+from .characterize import definitions as D, logic
 
-KIT_EQUIV = {"inv": "inv", "buf": "buf", "tie": "conb"}
 CORNER = "tt_025C_1v80"
 
 
 def kit_name(spec):
-    fam = KIT_EQUIV.get(spec.family)
-    return f"sky130_fd_sc_hd__{fam}_{spec.drive}" if fam else None
+    return D.kit_cell(spec) if spec.family in D.KIT_EQUIV else None
 
 
 def main(out=cells.ROOT / "reports" / "cells.md"):
@@ -27,11 +26,12 @@ def main(out=cells.ROOT / "reports" / "cells.md"):
         d = cell_data(ours, s.name)
         k = kit_name(s)
         kd = cell_data(kit, k) if k else None
-        arcs = d["arcs"] or [None]
+        arcs = [a for a in d["arcs"] if "cell_rise" in a or "cell_fall" in a] or [None]
         for n, a in enumerate(arcs):
             ka = None
             if a and kd:
-                ka = next((x for x in kd["arcs"] if x["to"] == a["to"] and x["from"] == a["from"]), None)
+                ka = next((x for x in kd["arcs"] if x["to"] == a["to"] and x["from"] == D.kit_pin(s, a["from"])
+                           and ("cell_rise" in x or "cell_fall" in x)), None)
             fmt = lambda v: f"{v[0]:.4f}" if v else "-"
             rise = f"{fmt(a.get('cell_rise'))} ({fmt(ka.get('cell_rise')) if ka else '-'})" if a else "-"
             fall = f"{fmt(a.get('cell_fall'))} ({fmt(ka.get('cell_fall')) if ka else '-'})" if a else "-"
@@ -39,6 +39,15 @@ def main(out=cells.ROOT / "reports" / "cells.md"):
                     f"{kd['area']:.3f} | {d['area'] / kd['area']:.2f} |" if kd else
                     f"| {s.name} | {s.params['sites']} | {d['area']:.3f} | - | - | - |") if n == 0 else "| | | | | | |"
             rows.append(f"{head} {a['from'] + '->' + a['to'] if a else '-'} | {rise} | {fall} |")
+    rows += ["", "## Input pin capacitance against the kit's equivalent pin", "",
+             "| cell | pin | C pF | kit pin | kit C pF | ratio |", "|---|---|---|---|---|---|"]
+    for s in cells.all_specs():
+        k = kit_name(s)
+        for p in logic.inputs(s):
+            c = cell_data(ours, s.name)["pins"][p]["capacitance"]
+            kc = D.kit_attr(k, D.kit_pin(s, p), "capacitance", CORNER) if k else None
+            rows.append(f"| {s.name} | {p} | {c:.5f} | {D.kit_pin(s, p) if k else '-'} | "
+                        f"{f'{kc:.5f}' if kc else '-'} | {f'{c / kc:.2f}' if kc else '-'} |")
     Path(out).parent.mkdir(exist_ok=True)
     Path(out).write_text("\n".join(rows) + "\n")
     print(Path(out).read_text())

@@ -101,6 +101,50 @@ module flopmux__buf_4 (
 endmodule
 `endcelldefine
 
+// flopmux__cfglat_1: Write-enabled configuration latch (Q follows D while WE is high, holds while WE is low; no QN)
+`celldefine
+module flopmux__cfglat_1 (
+    Q,
+    D,
+    WE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input  D;
+    input  WE;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    reg IQ;
+    wire IQ_N = ~IQ;
+    always @(WE or D)
+        if (WE == 1'b1) IQ <= D;
+    wire Q_p = pwrgood ? IQ : 1'bx;
+`ifdef FUNCTIONAL
+    assign Q = Q_p;
+`else
+    reg notifier;
+    always @(notifier) IQ <= 1'bx;
+    buf b_Q (Q, Q_p);
+    specify
+        (D +=> Q) = (0:0:0, 0:0:0);
+        (posedge WE => (Q +: D)) = (0:0:0, 0:0:0);
+        $setuphold(negedge WE, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(negedge WE, negedge D, 0:0:0, 0:0:0, notifier);
+        $width(posedge WE, 0:0:0, 0, notifier);
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
 // flopmux__inv_1: Inverter
 `celldefine
 module flopmux__inv_1 (
@@ -195,6 +239,86 @@ module flopmux__inv_4 (
     buf b_Y (Y, Y_p);
     specify
         (A -=> Y) = (0:0:0, 0:0:0);
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// flopmux__rbtri_1: Readback tri-state driver (Z = A while EN is high, high impedance otherwise)
+`celldefine
+module flopmux__rbtri_1 (
+    Z,
+    A,
+    EN
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Z;
+    input  A;
+    input  EN;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire Z_f = A;
+    wire Z_p = pwrgood ? Z_f : 1'bx;
+`ifdef FUNCTIONAL
+    assign Z = (EN === 1'b1) ? Z_p : (EN === 1'b0) ? 1'bz : 1'bx;
+`else
+    bufif1 b_Z (Z, Z_p, EN);
+    specify
+        (A +=> Z) = (0:0:0, 0:0:0);
+        (EN => Z) = (0:0:0, 0:0:0, 0:0:0, 0:0:0, 0:0:0, 0:0:0);
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+// flopmux__tgff_1: Transmission-gate master-slave D flip-flop, positive edge (local clock inverters, clocked feedback)
+`celldefine
+module flopmux__tgff_1 (
+    Q,
+    D,
+    CLK
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input  D;
+    input  CLK;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire pwrgood = 1'b1;
+`endif
+    reg IQ;
+    wire IQ_N = ~IQ;
+    always @(posedge CLK)
+        IQ <= D;
+    wire Q_p = pwrgood ? IQ : 1'bx;
+`ifdef FUNCTIONAL
+    assign Q = Q_p;
+`else
+    reg notifier;
+    always @(notifier) IQ <= 1'bx;
+    buf b_Q (Q, Q_p);
+    specify
+        (posedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        $setuphold(posedge CLK, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(posedge CLK, negedge D, 0:0:0, 0:0:0, notifier);
+        $width(posedge CLK, 0:0:0, 0, notifier);
+        $width(negedge CLK, 0:0:0, 0, notifier);
     endspecify
 `endif
 endmodule

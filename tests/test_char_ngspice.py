@@ -7,7 +7,7 @@ import pytest
 from flopmux import cells, ngspice
 from flopmux.characterize import definitions as D, logic
 from flopmux.characterize.benches import Ctx, arc_job
-from flopmux.names import LIB_CORNERS
+from flopmux.names import LIB_CORNERS, parse_corner
 from flopmux.tools import ToolError, MODELS
 from char_support import netlists, char_data, TMP  # noqa: F401 (fixtures)
 
@@ -79,17 +79,23 @@ def test_characterisation_shape(char_data):
 
 
 def test_input_capacitance_close_to_kit(char_data):
-    """Same transistor sizes as the kit's inv/buf input stage: pin capacitance within 25 % of the kit's."""
+    """inv/buf have the kit's input-stage transistor sizes: pin capacitance within 25 % of the kit's. (The other
+    cells have their own topologies and sizes; `make report-cells` compares their pins with the kit's.)"""
+    checked = 0
     for s in cells.all_specs():
+        if s.family not in ("inv", "buf"):
+            continue
         for p in logic.inputs(s):
-            kit = D.kit_attr(D.kit_cell(s), p, "capacitance", "tt_025C_1v80")
+            kit = D.kit_attr(D.kit_cell(s), D.kit_pin(s, p), "capacitance", "tt_025C_1v80")
             ours = char_data["tt_025C_1v80"][s.name]["pins"][p]["capacitance"]
-            assert ours == pytest.approx(kit, rel=0.25), (s.short, ours, kit)
+            assert ours == pytest.approx(kit, rel=0.25), (s.short, p, ours, kit)
+            checked += 1
+    assert checked >= 6
 
 
 def test_tie_levels(char_data):
     for corner, lib in char_data.items():
         dc = lib["flopmux__tie_1"]["dc_check"]
-        vdd = {"tt_025C_1v80": 1.8, "ss_100C_1v60": 1.6}[corner]
+        vdd = parse_corner(corner).vdd
         assert dc["pins"]["HI"]["volts"] >= 0.99 * vdd
         assert dc["pins"]["LO"]["volts"] <= 0.01 * vdd

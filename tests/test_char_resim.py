@@ -8,7 +8,7 @@ from flopmux.views import liberty
 from char_support import netlists, char_data, TMP  # noqa: F401 (fixtures)
 
 ARC_CELLS = [s.short for s in cells.all_specs() if logic.combinational_arcs(s)]
-POINTS = {"tt_025C_1v80": ("cell_rise", 3, 4), "ss_100C_1v60": ("cell_fall", 5, 2)}
+POINTS = {"tt_025C_1v80": ("cell_rise", 3, 4), "ss_100C_1v60": ("cell_fall", 5, 2), "ff_n40C_1v95": ("cell_rise", 1, 5)}
 
 
 def _s(x):

@@ -3,8 +3,9 @@ import filecmp
 import pytest
 from pathlib import Path
 from flopmux import library, cells
+from flopmux.names import LIB_CORNERS
 
-VIEWS = ["flopmux.lef", "flopmux.v", "flopmux__tt_025C_1v80.lib", "flopmux__ss_100C_1v60.lib"]
+VIEWS = ["flopmux.lef", "flopmux.v"] + [f"flopmux__{c}.lib" for c in LIB_CORNERS]
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,7 @@ two met1 track hits per pin; and damaged copies of real cells that each check mu
 import pytest
 from pathlib import Path
 from flopmux import cells, magic, klayout, netgen, template as T
-from flopmux.checks import rows, damage
+from flopmux.checks import rows, damage, implant
 
 
 def _drc_both(gds, top, wd):
@@ -46,6 +46,13 @@ def test_pins_have_two_track_hits(artifacts, cell):
         assert len(T.track_hits(rects)) >= 2, pin
 
 
+def test_poly_contact_implants(artifacts, cell):
+    """licon.9 (poly licon 0.11 from psdm) and licon.15 (npc encloses it by 0.1): checked by neither deck."""
+    r = implant.check(artifacts[cell].gds)
+    assert r["poly_licons"] > 0
+    assert r["count"] == 0, r["violations"]
+
+
 def test_devices_are_kit_allowed(artifacts, cell):
     text = artifacts[cell].lvs_spice.read_text()
     models = {l.split()[-7] if False else [w for w in l.split() if w.startswith("sky130_fd_pr__")][0]
@@ -86,3 +93,22 @@ def test_damage_caught_by_lvs(artifacts, short, kind, tmp_path):
     ex = magic.extract(out, a.spec.name, tmp_path / "ext", short)
     r = netgen.lvs(ex, a.spec.name, a.sch_spice, a.spec.name, tmp_path / "lvs", short)
     assert not r["match"]
+
+
+IMPLANT_DAMAGE = [(c, d) for c in ("inv_1", "buf_2", "tie_1", "cfglat_1")
+                  for d in ("psdm_near", "psdm_onto", "npc_short")]
+
+
+@pytest.mark.parametrize("short,kind", IMPLANT_DAMAGE)
+def test_damage_caught_by_implant_check(artifacts, short, kind, tmp_path):
+    a = artifacts[short]
+    assert implant.check(a.gds)["count"] == 0
+    out = tmp_path / "bad.gds"
+    if kind == "npc_short":
+        damage.npc_cut_back(a.gds, out, short=0.005)
+        rule = "licon.15"
+    else:
+        damage.psdm_onto_poly_contact(a.gds, out, gap=0.105 if kind == "psdm_near" else -0.05)
+        rule = "licon.9"
+    r = implant.check(out)
+    assert r["count"] > 0 and {v[0] for v in r["violations"]} == {rule}, r

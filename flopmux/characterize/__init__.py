@@ -8,12 +8,18 @@ Every (cell, corner) is planned into independent ngspice decks by the registered
 in one pool. The per-cell dict is JSON-serialisable and self-contained (views.liberty.write takes it).
 """
 from __future__ import annotations
+import fcntl
+import hashlib
+import json
 import os
+from contextlib import contextmanager
 from pathlib import Path
 from .. import build, ngspice
 from ..cells import BUILD
 from . import definitions as D, logic
 from .benches import BENCHES, Ctx, benches_for
+
+CACHE = BUILD / "char-cache"
 
 __all__ = ["characterize", "run_all", "plan", "assemble", "BENCHES"]
 
@@ -93,12 +99,60 @@ def characterize(spec, netlist, corner_name, workdir, jobs=None):
                     workdir, jobs)[(corner_name, spec.short)]
 
 
+def _code_hash():
+    """Everything that decides a characterisation result besides the netlist and the spec."""
+    h = hashlib.sha256()
+    here = Path(__file__).resolve().parent
+    for p in sorted(list(here.glob("*.py")) + [here.parent / "ngspice.py", here.parent / "names.py",
+                                                here.parent / "views" / "verilog.py"]):
+        h.update(p.name.encode() + p.read_bytes())
+    h.update(str(ngspice.MODELS if hasattr(ngspice, "MODELS") else "").encode())
+    return h.hexdigest()
+
+
+def _key(spec, netlist, corner):
+    h = hashlib.sha256(_code_hash().encode())
+    h.update(json.dumps([spec.data, spec.params, spec.drive, corner], sort_keys=True, default=str).encode())
+    h.update(Path(netlist).read_bytes())
+    return h.hexdigest()[:24]
+
+
+@contextmanager
+def _cache_lock():
+    CACHE.mkdir(parents=True, exist_ok=True)
+    with open(CACHE / ".lock", "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)
+
+
 def run_all(specs, corners, jobs=None, workdir=None, netlists=None):
     """Characterise every spec at every corner, all decks in one pool of `jobs` processes. Netlists:
     `netlists` {short: path} or build/<short>/mg/<name>.pex.spice. Decks and logs go to workdir/<corner>/<short>/
-    (default build/char)."""
+    (default build/char).
+
+    Results are kept in build/char-cache/<key>.json, the key hashing the netlist bytes, the spec, the corner and
+    the characterisation code: parallel test workers and a later `make` share one simulation of each cell and
+    corner (taken under a lock, so only one process simulates). Fresh and cached results both pass through JSON,
+    so the views written from them are the same bytes."""
     workdir = Path(workdir or BUILD / "char")
     net = lambda s: (netlists or {}).get(s.short) or build.paths(s).pex_spice
-    tasks = [((c, s.short), s, c, plan(s, net(s), c)) for c in corners for s in specs]
-    out = _execute(tasks, workdir, jobs or os.cpu_count())
+    with _cache_lock():
+        keys = {(c, s.short): _key(s, net(s), c) for c in corners for s in specs}
+        out = {}
+        for k, key in keys.items():
+            f = CACHE / f"{key}.json"
+            if f.exists():
+                out[k] = json.loads(f.read_text())
+        todo = [((c, s.short), s, c, plan(s, net(s), c)) for c in corners for s in specs if (c, s.short) not in out]
+        if todo:
+            fresh = _execute(todo, workdir, jobs or os.cpu_count())
+            for k, d in fresh.items():
+                text = json.dumps(d, sort_keys=True)
+                tmp = CACHE / f".{keys[k]}.tmp"
+                tmp.write_text(text)
+                os.replace(tmp, CACHE / f"{keys[k]}.json")
+                out[k] = json.loads(text)
     return {c: {s.name: out[(c, s.short)] for s in specs} for c in corners}

@@ -54,7 +54,7 @@ CAP_POINT = (3, 0)
 
 # per-edge simulation window (ns): input ramp + EDGE_SETTLE; the output must be within SETTLE_TOL*VDD of its
 # rail at the window's end or the bench raises (window too short)
-EDGE_SETTLE = {"tt": 8.0, "ss": 12.0, "ff": 6.0, "sf": 10.0, "fs": 10.0}
+EDGE_SETTLE = {"tt": 8.0, "ss": 12.0, "ff": 10.0, "sf": 10.0, "fs": 10.0}   # ff_n40C: hvt pull-ups are slow cold
 SETTLE_TOL = 0.02
 EDGE_START = 0.1
 # transient accuracy: within ~3 % of a 0.2 ps-step reference at the fastest point (8 ps transition),
@@ -134,6 +134,14 @@ FUNC_TRI_R = 200e3
 # kit equivalents (family -> kit family): max_capacitance per drive is read from the kit lib of the same corner
 KIT_EQUIV = {"inv": "inv", "buf": "buf", "tie": "conb", "tcff": "dfxtp", "tgff": "dfxtp", "tcffr": "dfrtp",
              "cfglat": "dlxtp", "rbtri": "ebufn"}
+
+
+# our pin -> the kit equivalent's pin where the names differ (rbtri's EN is active high, ebufn's TE_B low)
+KIT_PIN = {"cfglat": {"WE": "GATE"}, "rbtri": {"EN": "TE_B"}}
+
+
+def kit_pin(spec, pin):
+    return KIT_PIN.get(spec.family, {}).get(pin, pin)
 
 
 def kit_cell(spec):

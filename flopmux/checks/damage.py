@@ -5,6 +5,8 @@ Each function reads a cell's GDS and writes a damaged GDS (same top cell name) t
   remove_only_contact     the licon cuts of one gate contact removed (the gate node loses its only contact)
   swap_pin_labels         two signal pin labels exchanged (an asymmetric cell then mismatches)
   cut_inner_node          li1 cut across the gap between the rows (drain strips split)
+  psdm_onto_poly_contact  psdm brought to `gap` from (or onto) a poly contact (licon.9)
+  npc_cut_back            npc cut back to 0.1 - `short` from a poly contact (licon.15)
 """
 from __future__ import annotations
 from pathlib import Path
@@ -112,3 +114,46 @@ def cut_inner_node(gds, out):
         top.shapes(pli).clear()
         top.shapes(pli).insert(pins)
     return _save(ly, out)
+
+
+def _poly_licon(ly, top):
+    """The lowest-left poly contact (licon1 over poly, not over diff) of the cell, as a db.Box."""
+    import klayout.db as db
+    R = lambda n: db.Region(top.begin_shapes_rec(ly.find_layer(*T.L[n])))
+    cuts = R("licon1").interacting(R("poly")).not_interacting(R("diff"))
+    if cuts.is_empty():
+        raise ValueError("no poly contact")
+    return min((p.bbox() for p in cuts.each()), key=lambda b: (b.bottom, b.left))
+
+
+def psdm_onto_poly_contact(gds, out, gap=0.10):
+    """Bring psdm down over a poly contact to `gap` above its cut (licon.9 wants 0.11; gap < 0 overlaps the
+    cut): a psdm block over the contact from the cut top + gap up into the psdm band."""
+    import klayout.db as db
+    ly, top = _open(gds)
+    cut = _poly_licon(ly, top)
+    li = ly.find_layer(*T.L["psdm"])
+    band = db.Region(top.shapes(li)).merged()
+    y0 = cut.top + int(round(gap * 1000))
+    above = [p.bbox() for p in band.each() if p.bbox().bottom >= cut.top]
+    if not above:
+        raise ValueError(f"no psdm above the poly contact in {gds}")
+    y1 = min(b.bottom for b in above) + 5
+    top.shapes(li).insert(db.Box(cut.left - 200, y0, cut.right + 200, y1))
+    return _save(ly, out), cut
+
+
+def npc_cut_back(gds, out, short=0.01):
+    """Cut npc back under a poly contact so that it encloses the cut by 0.1 - `short` there (licon.15)."""
+    import klayout.db as db
+    ly, top = _open(gds)
+    cut = _poly_licon(ly, top)
+    li = ly.find_layer(*T.L["npc"])
+    npc = db.Region(top.shapes(li)).merged()
+    edge = cut.bottom - int(round((0.10 - short) * 1000))
+    notch = db.Box(cut.left - 300, edge - 2000, cut.right + 300, edge)
+    if (npc & db.Region(notch)).is_empty():
+        raise ValueError(f"npc already short of the poly contact in {gds}")
+    top.shapes(li).clear()
+    top.shapes(li).insert(npc - db.Region(notch))
+    return _save(ly, out), cut

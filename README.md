@@ -25,21 +25,25 @@ Cell names follow `flopmux__<family>_<drive>`, Liberty files `flopmux__<corner>.
 ## What `make` and `make test` do
 - `make` (`python -m flopmux build`): for every cell, the layout generator writes GDS, xschem netlists the
   schematic, Magic extracts an LVS netlist and a netlist with parasitic capacitance (both canonically sorted,
-  so the same layout always gives the same netlist); ngspice characterises every cell at `tt_025C_1v80` and
-  `ss_100C_1v60` on the extracted netlists; the views are staged and only then moved into `lib/`:
+  so the same layout always gives the same netlist); ngspice characterises every cell at `tt_025C_1v80`,
+  `ss_100C_1v60` and `ff_n40C_1v95` on the extracted netlists (results are cached in `build/char-cache/`, keyed
+  by the netlist bytes, the spec, the corner and the characterisation code, so test workers and a later `make`
+  share one simulation); the views are staged and only then moved into `lib/`:
   `flopmux.lef`, `flopmux__<corner>.lib`, `flopmux.v`, `datasheets/<cell>.md|png`. Any failing step stops
   with `error: [<cell>] <step>: ...` and leaves `lib/` as it was. `make cell CELL=inv_1` builds one cell
   and runs its LVS.
 - `make test` (pytest, one worker per core): per cell both DRC decks (Magic full, the kit KLayout deck with
   feol/beol/offgrid) between kit taps and in an abutment array that puts every cell beside every other and
-  beside kit cells in upright and flipped rows; strict netgen LVS against the xschem schematic; extracted
-  simulation against the Verilog model (Icarus) at tt and ss; LEF pins on their layout shapes; OpenROAD
-  `pin_access`; OpenSTA on both Liberty files; a routed block of every cell through OpenROAD-flow-scripts
-  (routing DRVs, merged GDS through both DRC decks, Magic+netgen LVS of the block); one Liberty arc per cell
-  re-simulated within 10%; XOR against every kit cell; committed `lib/` equal to a fresh build; and damaged
-  copies (spacing cuts on li1/poly/diff, a removed contact, swapped pins, a cut inner node, moved LEF pins, a
-  halved Liberty delay, a swapped block connection) that each check must catch. It ends with a summary per
-  cell and the time of each stage.
+  beside kit cells in upright and flipped rows; per cell the poly-contact implant rules neither deck checks
+  (`flopmux/checks/implant.py`: licon.9 psdm spacing 0.11, licon.15 npc enclosure 0.1); strict netgen LVS
+  against the xschem schematic; extracted simulation against the Verilog model (Icarus) at the three Liberty corners, and for every storage
+  cell at all 15 points tt/ss/ff/sf/fs x -40/25/100 C at nominal supply (`tests/test_robustness.py`); LEF pins
+  on their layout shapes; OpenROAD `pin_access`; OpenSTA on every Liberty file; a routed block of every cell
+  through OpenROAD-flow-scripts (routing DRVs, merged GDS through both DRC decks, Magic+netgen LVS of the
+  block); one Liberty arc per cell re-simulated within 10%; XOR against every kit cell; committed `lib/` equal
+  to a fresh build; and damaged copies (spacing cuts on li1/poly/diff, a removed contact, psdm onto a poly
+  contact, npc cut back, swapped pins, a cut inner node, moved LEF pins, a halved Liberty delay, a swapped
+  block connection) that each check must catch. It ends with a summary per cell and the time of each stage.
 - `make bench` times a from-source build in an empty build folder plus the whole test suite
   (reports/bench.md); `make report-cells` compares every cell with the kit's (reports/cells.md).
 

@@ -9,17 +9,17 @@ Buffer
 
 ## Pins
 
-| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
-|---|---|---|---|
-| A | input | 0.001717 | 0.001678 |
-| X | output | - | - |
-| VPWR, VGND | power, ground (met1 rails) | | |
-| VPB, VNB | nwell, pwell | | |
+| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
+|---|---|---|---|---|
+| A | input | 0.001717 | 0.001678 | 0.001751 |
+| X | output | - | - | - |
+| VPWR, VGND | power, ground (met1 rails) | | | |
+| VPB, VNB | nwell, pwell | | | |
 
 ## Area
 
 - 5 sites x 1 row (unithd 0.46 x 2.72 um): 2.300 x 2.720 um = 6.2560 um2 (GDS prBoundary)
-- Liberty area: tt_025C_1v80 6.2560 um2, ss_100C_1v60 6.2560 um2
+- Liberty area: tt_025C_1v80 6.2560 um2, ss_100C_1v60 6.2560 um2, ff_n40C_1v95 6.2560 um2
 
 ## Timing
 
@@ -29,6 +29,7 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | A -> X | combinational positive_unate | 0.1054 | 0.1136 | 0.0691 | 0.0365 |
 | ss_100C_1v60 | A -> X | combinational positive_unate | 0.1550 | 0.1645 | 0.0971 | 0.0555 |
+| ff_n40C_1v95 | A -> X | combinational positive_unate | 0.0838 | 0.0857 | 0.0605 | 0.0265 |
 
 ## Power
 
@@ -38,6 +39,7 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 |---|---|---|---|
 | tt_025C_1v80 | 0.002776 | !A: 0.00276385, A: 0.00278807 | X(A): 0.01467 / 0.00370 |
 | ss_100C_1v60 | 0.007954 | !A: 0.005764, A: 0.0101445 | X(A): 0.01193 / 0.00310 |
+| ff_n40C_1v95 | 0.008399 | !A: 0.00944725, A: 0.00735174 | X(A): 0.01670 / 0.00414 |
 
 ## Layout
 
@@ -45,4 +47,4 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 Layers: nwell light green, diff green, poly red, licon dark brown, li1 blue (pin shapes darker), mcon black, met1 purple, prBoundary black outline.
 
-Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__buf_1.gds`.
+Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__ff_n40C_1v95.lib`, `flopmux__buf_1.gds`.

@@ -9,17 +9,17 @@ Buffer
 
 ## Pins
 
-| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
-|---|---|---|---|
-| A | input | 0.002024 | 0.001974 |
-| X | output | - | - |
-| VPWR, VGND | power, ground (met1 rails) | | |
-| VPB, VNB | nwell, pwell | | |
+| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
+|---|---|---|---|---|
+| A | input | 0.002024 | 0.001974 | 0.002043 |
+| X | output | - | - | - |
+| VPWR, VGND | power, ground (met1 rails) | | | |
+| VPB, VNB | nwell, pwell | | | |
 
 ## Area
 
 - 6 sites x 1 row (unithd 0.46 x 2.72 um): 2.760 x 2.720 um = 7.5072 um2 (GDS prBoundary)
-- Liberty area: tt_025C_1v80 7.5072 um2, ss_100C_1v60 7.5072 um2
+- Liberty area: tt_025C_1v80 7.5072 um2, ss_100C_1v60 7.5072 um2, ff_n40C_1v95 7.5072 um2
 
 ## Timing
 
@@ -29,6 +29,7 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | A -> X | combinational positive_unate | 0.0926 | 0.1191 | 0.0401 | 0.0287 |
 | ss_100C_1v60 | A -> X | combinational positive_unate | 0.1347 | 0.1689 | 0.0574 | 0.0422 |
+| ff_n40C_1v95 | A -> X | combinational positive_unate | 0.0714 | 0.0935 | 0.0343 | 0.0226 |
 
 ## Power
 
@@ -38,6 +39,7 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 |---|---|---|---|
 | tt_025C_1v80 | 0.004287 | !A: 0.00553315, A: 0.00304157 | X(A): 0.01955 / 0.00956 |
 | ss_100C_1v60 | 0.010531 | !A: 0.00678274, A: 0.0142788 | X(A): 0.01582 / 0.00766 |
+| ff_n40C_1v95 | 0.013654 | !A: 0.0188904, A: 0.00841786 | X(A): 0.02233 / 0.01105 |
 
 ## Layout
 
@@ -45,4 +47,4 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 Layers: nwell light green, diff green, poly red, licon dark brown, li1 blue (pin shapes darker), mcon black, met1 purple, prBoundary black outline.
 
-Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__buf_2.gds`.
+Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__ff_n40C_1v95.lib`, `flopmux__buf_2.gds`.

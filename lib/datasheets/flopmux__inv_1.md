@@ -9,17 +9,17 @@ Inverter
 
 ## Pins
 
-| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
-|---|---|---|---|
-| A | input | 0.002414 | 0.002362 |
-| Y | output | - | - |
-| VPWR, VGND | power, ground (met1 rails) | | |
-| VPB, VNB | nwell, pwell | | |
+| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
+|---|---|---|---|---|
+| A | input | 0.002414 | 0.002362 | 0.002449 |
+| Y | output | - | - | - |
+| VPWR, VGND | power, ground (met1 rails) | | | |
+| VPB, VNB | nwell, pwell | | | |
 
 ## Area
 
 - 3 sites x 1 row (unithd 0.46 x 2.72 um): 1.380 x 2.720 um = 3.7536 um2 (GDS prBoundary)
-- Liberty area: tt_025C_1v80 3.7536 um2, ss_100C_1v60 3.7536 um2
+- Liberty area: tt_025C_1v80 3.7536 um2, ss_100C_1v60 3.7536 um2, ff_n40C_1v95 3.7536 um2
 
 ## Timing
 
@@ -29,6 +29,7 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | A -> Y | combinational negative_unate | 0.0767 | 0.0431 | 0.0679 | 0.0306 |
 | ss_100C_1v60 | A -> Y | combinational negative_unate | 0.1006 | 0.0589 | 0.0942 | 0.0435 |
+| ff_n40C_1v95 | A -> Y | combinational negative_unate | 0.0672 | 0.0317 | 0.0609 | 0.0255 |
 
 ## Power
 
@@ -38,6 +39,7 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 |---|---|---|---|
 | tt_025C_1v80 | 0.001457 | !A: 0.000205364, A: 0.0027082 | Y(A): 0.01487 / -0.00872 |
 | ss_100C_1v60 | 0.005347 | !A: 0.00676137, A: 0.00393201 | Y(A): 0.01198 / -0.00668 |
+| ff_n40C_1v95 | 0.004725 | !A: 6.6115e-06, A: 0.00944425 | Y(A): 0.01715 / -0.01047 |
 
 ## Layout
 
@@ -45,4 +47,4 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 Layers: nwell light green, diff green, poly red, licon dark brown, li1 blue (pin shapes darker), mcon black, met1 purple, prBoundary black outline.
 
-Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__inv_1.gds`.
+Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__ff_n40C_1v95.lib`, `flopmux__inv_1.gds`.

@@ -9,17 +9,17 @@ Inverter
 
 ## Pins
 
-| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
-|---|---|---|---|
-| A | input | 0.004686 | 0.004577 |
-| Y | output | - | - |
-| VPWR, VGND | power, ground (met1 rails) | | |
-| VPB, VNB | nwell, pwell | | |
+| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
+|---|---|---|---|---|
+| A | input | 0.004686 | 0.004577 | 0.004747 |
+| Y | output | - | - | - |
+| VPWR, VGND | power, ground (met1 rails) | | | |
+| VPB, VNB | nwell, pwell | | | |
 
 ## Area
 
 - 4 sites x 1 row (unithd 0.46 x 2.72 um): 1.840 x 2.720 um = 5.0048 um2 (GDS prBoundary)
-- Liberty area: tt_025C_1v80 5.0048 um2, ss_100C_1v60 5.0048 um2
+- Liberty area: tt_025C_1v80 5.0048 um2, ss_100C_1v60 5.0048 um2, ff_n40C_1v95 5.0048 um2
 
 ## Timing
 
@@ -29,6 +29,7 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | A -> Y | combinational negative_unate | 0.0545 | 0.0319 | 0.0383 | 0.0208 |
 | ss_100C_1v60 | A -> Y | combinational negative_unate | 0.0694 | 0.0438 | 0.0513 | 0.0257 |
+| ff_n40C_1v95 | A -> Y | combinational negative_unate | 0.0479 | 0.0225 | 0.0352 | 0.0182 |
 
 ## Power
 
@@ -38,6 +39,7 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 |---|---|---|---|
 | tt_025C_1v80 | 0.002912 | !A: 0.000409185, A: 0.00541434 | Y(A): 0.01977 / -0.01096 |
 | ss_100C_1v60 | 0.006963 | !A: 0.0106376, A: 0.00328874 | Y(A): 0.01593 / -0.00830 |
+| ff_n40C_1v95 | 0.009451 | !A: 1.32738e-05, A: 0.0188885 | Y(A): 0.02285 / -0.01320 |
 
 ## Layout
 
@@ -45,4 +47,4 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 Layers: nwell light green, diff green, poly red, licon dark brown, li1 blue (pin shapes darker), mcon black, met1 purple, prBoundary black outline.
 
-Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__inv_2.gds`.
+Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__ff_n40C_1v95.lib`, `flopmux__inv_2.gds`.

@@ -9,17 +9,17 @@ Inverter
 
 ## Pins
 
-| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) |
-|---|---|---|---|
-| A | input | 0.009263 | 0.009053 |
-| Y | output | - | - |
-| VPWR, VGND | power, ground (met1 rails) | | |
-| VPB, VNB | nwell, pwell | | |
+| pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
+|---|---|---|---|---|
+| A | input | 0.009263 | 0.009053 | 0.009433 |
+| Y | output | - | - | - |
+| VPWR, VGND | power, ground (met1 rails) | | | |
+| VPB, VNB | nwell, pwell | | | |
 
 ## Area
 
 - 6 sites x 1 row (unithd 0.46 x 2.72 um): 2.760 x 2.720 um = 7.5072 um2 (GDS prBoundary)
-- Liberty area: tt_025C_1v80 7.5072 um2, ss_100C_1v60 7.5072 um2
+- Liberty area: tt_025C_1v80 7.5072 um2, ss_100C_1v60 7.5072 um2, ff_n40C_1v95 7.5072 um2
 
 ## Timing
 
@@ -29,6 +29,7 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | A -> Y | combinational negative_unate | 0.0451 | 0.0260 | 0.0265 | 0.0163 |
 | ss_100C_1v60 | A -> Y | combinational negative_unate | 0.0563 | 0.0368 | 0.0339 | 0.0192 |
+| ff_n40C_1v95 | A -> Y | combinational negative_unate | 0.0390 | 0.0170 | 0.0256 | 0.0145 |
 
 ## Power
 
@@ -38,6 +39,7 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 |---|---|---|---|
 | tt_025C_1v80 | 0.005824 | !A: 0.000818408, A: 0.0108287 | Y(A): 0.03106 / -0.01418 |
 | ss_100C_1v60 | 0.013926 | !A: 0.0212751, A: 0.00657722 | Y(A): 0.02511 / -0.01048 |
+| ff_n40C_1v95 | 0.018902 | !A: 2.63716e-05, A: 0.0377769 | Y(A): 0.03587 / -0.01728 |
 
 ## Layout
 
@@ -45,4 +47,4 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 Layers: nwell light green, diff green, poly red, licon dark brown, li1 blue (pin shapes darker), mcon black, met1 purple, prBoundary black outline.
 
-Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__inv_4.gds`.
+Sources: `flopmux__tt_025C_1v80.lib`, `flopmux__ss_100C_1v60.lib`, `flopmux__ff_n40C_1v95.lib`, `flopmux__inv_4.gds`.
