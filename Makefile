@@ -3,7 +3,7 @@ PY      := .venv/bin/python
 NPROC   := $(shell nproc)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all lib cell test bench clean venv report-cells
+.PHONY: all lib cell test bench clean venv report-cells report-release1
 all: lib
 
 .venv/stamp: requirements.txt
@@ -31,3 +31,7 @@ clean:
 
 report-cells: .venv/stamp
 	$(PY) -m flopmux.report
+
+# issue 4: the Release 1 proof, reports/release1.md (+ PNG plots in reports/)
+report-release1: .venv/stamp
+	$(PY) -m flopmux.release1

@@ -164,14 +164,15 @@ def seq_static(ctx: Ctx):
 
 
 # ---------------------------------------------------------------- arcs to the stored output
-def _edge_arc_job(ctx, rel, points, tag, kind):
+def _edge_arc_job(ctx, rel, points, tag, kind, slews=None, loads=None):
     """Deck of instances at (slew i, load j) points. kind 'edge': ff clock / latch enable opening captures
     data 1 then data 0 (Q rise then fall); 'clear' / 'preset': the async pin asserts after q was programmed
-    to the other value (one edge). Returns (job, parse) like benches.arc_job."""
+    to the other value (one edge). Returns (job, parse) like benches.arc_job. `slews` / `loads`: axes other
+    than the Liberty tables' (reports, e.g. flopmux.release1)."""
     spec, v, seq = ctx.spec, ctx.vdd, logic.describe(ctx.spec)
     ins, out = logic.inputs(spec), seq.out
-    slews = D.slew_axis()
-    loads = D.load_axis(D.max_capacitance(spec, out, ctx.corner_name))
+    slews = list(slews) if slews is not None else D.slew_axis()
+    loads = list(loads) if loads is not None else D.load_axis(D.max_capacitance(spec, out, ctx.corner_name))
     W = _proc(ctx, D.EDGE_SETTLE) + max(D.ramp(slews[i]) for i, _ in points)
     dk, edges = Deck(ctx), []          # edges: (k, t_start, din, q_after)
     for k, (i, j) in enumerate(points):
@@ -484,12 +485,13 @@ def _experiment(ctx, dk, k, q0, setup_state, events, trig, expect, t_ready):
     return end, _Judge(judge, changes)
 
 
-def constraint_probes(ctx):
+def constraint_probes(ctx, axis=None):
     """[(pin, timing_type, 'rise'|'fall' of the constrained pin, i, j, Probe)] for the 3x3 tables, and
-    [(pin, 'rise'|'fall' pulse level, i, Probe)] for min_pulse_width."""
+    [(pin, 'rise'|'fall' pulse level, i, Probe)] for min_pulse_width. `axis`: slews other than
+    CONSTRAINT_AXIS (reports, e.g. flopmux.release1)."""
     spec = ctx.spec
     seq, ins = logic.describe(spec), logic.inputs(spec)
-    sl = D.CONSTRAINT_AXIS
+    sl = tuple(axis) if axis is not None else D.CONSTRAINT_AXIS
     act = int(seq.clock_high)
     # ff: against the capturing edge; latch: against the closing edge of the enable
     edge = ("rising" if act else "falling") if seq.kind == "ff" else ("falling" if act else "rising")

@@ -46,6 +46,9 @@ Cell names follow `flopmux__<family>_<drive>`, Liberty files `flopmux__<corner>.
   block connection) that each check must catch. It ends with a summary per cell and the time of each stage.
 - `make bench` times a from-source build in an empty build folder plus the whole test suite
   (reports/bench.md); `make report-cells` compares every cell with the kit's (reports/cells.md).
+  `make report-release1` (`flopmux/release1.py`) measures every storage cell (tcff, tcffr, tgff) and the
+  kit's dfxtp_1, all extracted by the same Magic flow: clock-connected transistors, CLK capacitance, CLK->Q,
+  setup / hold, energy per cycle, minimum supply, CLK slew sweep, Monte Carlo (reports/release1.md).
 
 Build products live in `build/` (or `$FLOPMUX_BUILD`) and are never committed.
 

@@ -1,0 +1,91 @@
+# Release 1 proof (written by `make report-release1`)
+
+Cells: sky130_fd_sc_hd__dfxtp_1, flopmux__tgff_1. Every storage cell of families tcff, tcffr, tgff present in cells/*/cell.yaml at run time, and the kit's dfxtp_1; all extracted from GDS by the same Magic flow (`magic.extract`, parasitic capacitance) and simulated by the same benches in one ngspice pool of 8 processes. Run time 118 s. Measurement definitions: `flopmux/characterize/definitions.py` (delays 50 %-50 %, slews 20-80 %, setup / hold = offset pushing CLK->Q out by 10 %).
+
+**Not measured:** no cell of family tcff in cells/*/cell.yaml at this run (items 5 and 6 name them).
+
+## 1. Clock-connected transistors
+
+Counted by `flopmux/clocknets.py` from the netlists: a transistor is clock-connected when its gate is on CLK or on a net that is a logic function of CLK only (found by topology).
+
+| cell | schematic netlist | extracted netlist | clock nets (extracted) | paper |
+|---|---|---|---|---|
+| dfxtp_1 | 12 of 24 | 12 of 24 | a_193_47#, a_27_47#, clk | - |
+| tgff_1 | 12 of 24 | 12 of 24 | a_27_47#, a_291_285#, clk | 12 |
+
+(dfxtp_1: schematic netlist = the kit's sky130_fd_sc_hd.spice subcircuit.)
+
+## 2. Timing after extraction
+
+CLK capacitance: charge from the CLK source over an edge / VDD at slew 0.1225 ns (the Liberty definition, bench seq_pins), mean of rise and fall. CLK->Q at CLK slew 0.05 ns and Q load 0.005 pF. Setup / hold: clock and data slew 0.05 ns, Q load 0.003434554 pF, for D rising / falling.
+
+### tt_025C_1v80
+
+| cell | CLK cap fF | CLK->Q rise ns | CLK->Q fall ns | setup rise/fall ns | hold rise/fall ns |
+|---|---|---|---|---|---|
+| dfxtp_1 | 2.039 | 0.323 | 0.325 | 0.069 / 0.115 | -0.033 / -0.038 |
+| tgff_1 | 1.675 | 0.355 | 0.438 | 0.102 / 0.096 | -0.036 / -0.021 |
+
+### ss_100C_1v60
+
+| cell | CLK cap fF | CLK->Q rise ns | CLK->Q fall ns | setup rise/fall ns | hold rise/fall ns |
+|---|---|---|---|---|---|
+| dfxtp_1 | 1.996 | 0.523 | 0.537 | 0.138 / 0.213 | -0.067 / -0.052 |
+| tgff_1 | 1.628 | 0.605 | 0.746 | 0.188 / 0.177 | -0.067 / -0.017 |
+
+## 3. Energy per clock cycle
+
+tt_025C_1v80, clock 100 MHz (10 ns), CLK and D slew 0.05 ns, Q load 0.005 pF, window of 20 cycles after 2 warm-up cycles. VDD: energy drawn from VPWR. CLK: VDD x the charge the CLK source delivers on its rising half-periods (C V^2 of the clock pin, paid by the clock driver). 0 % activity: mean of D held 0 and D held 1; 10 %: D toggles on that fraction of the cycles. Comparison only, no pass mark.
+
+| cell | activity | D toggles | from VDD fJ | from CLK fJ | total fJ | total vs dfxtp_1 | total vs tgff_1 | paper (TCFF vs TGFF) |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | 0% | 0 | 41.869 | 6.593 | 48.462 | 1.00 (0% less) | 1.07 (7% more) | - |
+| dfxtp_1 | 10% | 2 | 46.412 | 6.593 | 53.005 | 1.00 (0% less) | 1.07 (7% more) | - |
+| tgff_1 | 0% | 0 | 39.954 | 5.406 | 45.360 | 0.94 (6% less) | 1.00 (0% less) | - |
+| tgff_1 | 10% | 2 | 44.199 | 5.406 | 49.606 | 0.94 (6% less) | 1.00 (0% less) | - |
+
+## 4. Minimum working supply
+
+Lowest VDD at which the functional walk of `functional.vectors` (data bits (1, 0, 1, 1, 0, 0, 1, 0): D set, CLK up, D toggled, CLK down: captured and held at every bit, expected values from the Verilog model) reads right at every sample, 100 ns per vector = clock period 400 ns (2.5 MHz), slews 0.05 ns, 0.01 pF on Q; bisection from [0.2, nominal] V to 5 mV, 7 supplies per round (assumes a single pass/fail threshold; every round's verdicts are kept).
+
+| cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_n40C_1v80 | ss_n40C_1v60 |
+|---|---|---|---|---|---|
+| dfxtp_1 | 0.750 | 0.692 | 0.815 | 0.904 | 0.991 |
+| tgff_1 | 0.754 | 0.721 | 0.811 | 0.908 | 0.995 |
+
+(V; the corner names give process and temperature, their nominal supply is the bisection's upper end.)
+
+## 5. CLK slew sweep
+
+CLK slew 0.01 .. 1.5 ns (`definitions.slew_axis`), Q load 0.005 pF, extracted netlists: at every slew the cell captures 1 then 0 (Q checked settled before and after each edge by `sequential._edge_arc_job`; a failed capture is an error above). CLK->Q rise / fall ns.
+
+### tt_025C_1v80
+
+| cell | 0.010 | 0.023 | 0.053 | 0.122 | 0.282 | 0.651 | 1.500 | captures |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | 0.309 / 0.310 | 0.313 / 0.315 | 0.325 / 0.326 | 0.349 / 0.351 | 0.395 / 0.395 | 0.458 / 0.455 | 0.531 / 0.523 | 14 of 14 |
+| tgff_1 | 0.341 / 0.423 | 0.346 / 0.428 | 0.357 / 0.438 | 0.381 / 0.463 | 0.426 / 0.509 | 0.487 / 0.568 | 0.552 / 0.631 | 14 of 14 |
+
+![CLK->Q against CLK slew, tt_025C_1v80](release1_sweep_tt_025C_1v80.png)
+
+x: CLK slew ns (log scale), y: CLK->Q ns (mean of rise and fall). Colours: dfxtp_1 blue, tgff_1 orange
+
+### ss_100C_1v60
+
+| cell | 0.010 | 0.023 | 0.053 | 0.122 | 0.282 | 0.651 | 1.500 | captures |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | 0.507 / 0.521 | 0.513 / 0.526 | 0.525 / 0.539 | 0.555 / 0.569 | 0.623 / 0.635 | 0.746 / 0.756 | 0.940 / 0.943 | 14 of 14 |
+| tgff_1 | 0.589 / 0.729 | 0.595 / 0.734 | 0.607 / 0.748 | 0.637 / 0.778 | 0.703 / 0.845 | 0.824 / 0.966 | 1.010 / 1.151 | 14 of 14 |
+
+![CLK->Q against CLK slew, ss_100C_1v60](release1_sweep_ss_100C_1v60.png)
+
+x: CLK slew ns (log scale), y: CLK->Q ns (mean of rise and fall). Colours: dfxtp_1 blue, tgff_1 orange
+
+## 6. Monte Carlo (local mismatch)
+
+Models of the corner's `<process>_mm` section of sky130.lib.spice (MC_MM_SWITCH=1: per-device AGAUSS mismatch), 200 samples per cell and corner in decks of 20 (one random seed per deck). Each sample writes 0, 1, 0, 1 (CLK->Q of each write after the first) then holds with D at the opposite value; a failure is a wrong or unsettled Q at any check.
+
+| corner | cell | samples | failures | Q | CLK->Q mean ns | sd ns | min ns | max ns |
+|---|---|---|---|---|---|---|---|---|
+| - | no cell of tcff at this run | - | - | - | - | - | - | - |
+
