@@ -42,6 +42,18 @@ class Spec:
         return self.data["pins"]
 
     @property
+    def template(self):
+        return self.data.get("template", "row")
+
+    @property
+    def rows(self):
+        """Height in rows: 1 for `template: row` (the default), 2 for `template: double`."""
+        from .template import TEMPLATES
+        if self.template not in TEMPLATES:
+            raise ToolError(self.short, "spec", f"unknown template {self.template!r} (one of {sorted(TEMPLATES)})")
+        return TEMPLATES[self.template]
+
+    @property
     def build(self):
         return BUILD / self.short
 
@@ -78,7 +90,7 @@ def make_layout(spec: Spec) -> Cell:
         m = importlib.util.spec_from_file_location(f"cells_{spec.family}_layout", src)
         mod = importlib.util.module_from_spec(m)
         m.loader.exec_module(mod)
-        c = Cell(spec.name, int(spec.params["sites"]))
+        c = Cell(spec.name, int(spec.params["sites"]), rows=spec.rows)
         mod.build(c, spec.params)
         return c.draw()
     except LayoutError as e:

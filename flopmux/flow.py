@@ -53,7 +53,9 @@ def block_verilog(specs, name="flopmux_block"):
     return "\n".join(lines) + "\n"
 
 
-def write_config(workdir: Path, lib_dir: Path, gds_files, density=0.6, name="flopmux_block"):
+def write_config(workdir: Path, lib_dir: Path, gds_files, density=0.6, name="flopmux_block", sites=()):
+    """sites: additional placement sites (the library's double-height site when a cell uses it), passed to
+    ORFS as ADDITIONAL_SITES (its floorplan.tcl: initialize_floorplan -additional_sites)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     cfg = workdir / "config.mk"
@@ -71,6 +73,7 @@ def write_config(workdir: Path, lib_dir: Path, gds_files, density=0.6, name="flo
         "export SYNTH_HIERARCHICAL = 0",
         f"export PRE_FLOORPLAN_TCL = {cells.ROOT / 'flow' / 'block' / 'dont_touch.tcl'}",
         "export SKIP_INCREMENTAL_REPAIR = 1",
+    ] + ([f"export ADDITIONAL_SITES = {' '.join(sites)}"] if sites else []) + [
         "",
     ]))
     return cfg
@@ -206,7 +209,9 @@ def run_block(specs, gds_by_name: dict, sch_by_name: dict, lib_dir: Path, workdi
     shutil.rmtree(workdir, ignore_errors=True)
     workdir.mkdir(parents=True)
     (workdir / "block.v").write_text(block_verilog(specs))
-    cfg = write_config(workdir, lib_dir, list(gds_by_name.values()), density=density)
+    from . import template as T
+    sites = [T.DBL_SITE] if any(s.rows == 2 for s in specs) else []
+    cfg = write_config(workdir, lib_dir, list(gds_by_name.values()), density=density, sites=sites)
     t = time.time()
     run_orfs(cfg, workdir)
     res = {"orfs_s": round(time.time() - t, 1)}

@@ -24,6 +24,7 @@ class Island:
     gates: list                    # [net, ...] len(cols)-1
     wn: float
     wp: float
+    half: int = 0                  # double-height cells: 0 lower (upright) half, 1 upper (flipped) half
 
     def col_x(self, i):
         return T.snap(self.x0 + i * T.COL_PITCH)
@@ -36,8 +37,9 @@ class Island:
 class Cell:
     name: str                      # full name, flopmux__inv_1
     sites: int
+    rows: int = 1                  # 1: single-height row (template: row), 2: double height (template: double)
     islands: list = field(default_factory=list)
-    pads: list = field(default_factory=list)       # (x, net)
+    pads: list = field(default_factory=list)       # (x, net, half)
     pins: dict = field(default_factory=dict)       # net -> direction
     shapes: dict = field(default_factory=dict)     # layer -> [rects]
     nets: dict = field(default_factory=dict)       # li1 rect index -> net (for pins)
@@ -46,18 +48,31 @@ class Cell:
     extra: list = field(default_factory=list)      # explicit li1 rects (net, rect)
     explicit: list = field(default_factory=list)   # explicit shapes (layer, rect, net)
     psdm: list = None                              # psdm rects replacing the template band (see set_psdm)
+    _flip: bool = False                            # drawing the upper half of a double-height cell
 
     @property
     def width(self):
         return T.snap(self.sites * T.SITE_W)
 
-    def island(self, x0, cols, gates, wn, wp):
+    @property
+    def height(self):
+        return T.snap(self.rows * T.ROW_H)
+
+    def _half_ok(self, half):
+        if half not in (0, 1) or (half and self.rows != 2):
+            raise LayoutError(f"{self.name}: half {half} needs a double-height cell (template: double)")
+
+    def island(self, x0, cols, gates, wn, wp, half=0):
+        """Islands and pads of a double-height cell's upper half (half=1) are given in the coordinates of
+        the lower half and drawn mirrored about y = ROW_H (the upper half is a flipped row)."""
         if len(gates) != len(cols) - 1:
             raise LayoutError(f"{self.name}: island needs len(gates) == len(cols)-1")
-        self.islands.append(Island(x0, cols, gates, wn, wp))
+        self._half_ok(half)
+        self.islands.append(Island(x0, cols, gates, wn, wp, half))
 
-    def pad(self, x, net):
-        self.pads.append((T.snap(x), net))
+    def pad(self, x, net, half=0):
+        self._half_ok(half)
+        self.pads.append((T.snap(x), net, half))
 
     def li(self, net, x0, y0, x1, y1):
         """An explicit li1 access shape for a net (e.g. to give a pin its second track hit)."""
@@ -82,7 +97,11 @@ class Cell:
         self.pins[net] = direction
 
     # ------------------------------------------------------------------ drawing
+    def _my(self, y0, y1):
+        return (T.DBL_H - y1, T.DBL_H - y0) if self._flip else (y0, y1)
+
     def add(self, layer, x0, y0, x1, y1, net=None):
+        y0, y1 = self._my(min(y0, y1), max(y0, y1))
         r = (T.snap(min(x0, x1)), T.snap(min(y0, y1)), T.snap(max(x0, x1)), T.snap(max(y0, y1)))
         self.shapes.setdefault(layer, []).append(r)
         if net is not None:
@@ -91,30 +110,76 @@ class Cell:
 
     def draw(self):
         W = self.width
-        H = T.ROW_H
+        H = self.height
+        if self.rows not in (1, 2):
+            raise LayoutError(f"{self.name}: {self.rows} rows (1 or 2)")
+        dbl = self.rows == 2
         err = lambda m: LayoutError(f"{self.name}: layout: {m}")
-        # frame, wells, implants, rails
+        # frame, wells, implants, rails (double height: the nwell/psdm/hvtp bands of both halves are one band)
+        mir = lambda y: T.snap(T.DBL_H - y)
         self.add("prBoundary", 0, 0, W, H)
         self.add("areaid.sc", 0, 0, W, H)
-        self.add("nwell", -T.NWELL_X_EXT, T.NWELL_Y[0], W + T.NWELL_X_EXT, T.NWELL_Y[1])
+        self.add("nwell", -T.NWELL_X_EXT, T.NWELL_Y[0], W + T.NWELL_X_EXT, mir(T.NWELL_Y[0]) if dbl else T.NWELL_Y[1])
         self.add("nsdm", 0, T.NSDM_Y[0], W, T.NSDM_Y[1])
-        for r in self.psdm or [(0, T.PSDM_Y[0], W, T.PSDM_Y[1])]:
+        if dbl:
+            self.add("nsdm", 0, mir(T.NSDM_Y[1]), W, mir(T.NSDM_Y[0]))
+        for r in self.psdm or [(0, T.PSDM_Y[0], W, mir(T.PSDM_Y[0]) if dbl else T.PSDM_Y[1])]:
             self.add("psdm", *r)
-        self.add("hvtp", 0, T.HVTP_Y[0], W, T.HVTP_Y[1])
+        self.add("hvtp", 0, T.HVTP_Y[0], W, mir(T.HVTP_Y[0]) if dbl else T.HVTP_Y[1])
         self.add("npc", 0, T.NPC_Y[0], W, T.NPC_Y[1])
-        for net, yc in (("VGND", 0.0), ("VPWR", H)):
+        if dbl:
+            self.add("npc", 0, mir(T.NPC_Y[1]), W, mir(T.NPC_Y[0]))
+        for net, yc in self.rails():
             self.add("met1", 0, yc - T.M1_RAIL_HALF, W, yc + T.M1_RAIL_HALF)
             self.add("li1", 0, yc - T.LI_RAIL_HALF, W, yc + T.LI_RAIL_HALF, net)
             for k in range(self.sites):
                 xc = T.RAIL_MCON_PITCH / 2 + k * T.RAIL_MCON_PITCH
                 self.add("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
-        gap_feats = {}       # net -> list of (x0, x1) extents in the band
+        feats = [{} for _ in range(self.rows)]    # per half: net -> list of (x0, x1) extents in the band
+        for half in range(self.rows):
+            self._flip = half == 1
+            self._draw_half(half, feats[half], err)
+        self._flip = False
+        for layer, r, net in self.explicit:
+            self.add(layer, *r, net)
+        for net, r in self.extra:
+            self.access.setdefault(net, []).append(self.add("li1", *r, net))
+        for half in range(self.rows):
+            self._flip = half == 1
+            self._draw_bands(feats[half], err)
+        self._flip = False
+        for n in self.pins:
+            self.pin_rects.setdefault(n, []).extend(self.access.get(n, []))
+        for n in self.pins:
+            if n not in self.pin_rects:
+                raise err(f"pin {n} has no li1 band shape")
+            hits = T.track_hits(self.pin_rects[n])
+            if len(hits) < 2:
+                raise err(f"pin {n} has {len(hits)} met1 track hits (< 2)")
+        self._check_li_spacing(err)
+        # labels
+        self.labels = [(n, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for n, rs in self.pin_rects.items() for r in rs[:1]]
+        return self
+
+    def rails(self):
+        """(net, y) of the met1/li1 rails: VGND at 0, VPWR at ROW_H; double height adds VGND at 2*ROW_H."""
+        out = [("VGND", 0.0), ("VPWR", T.ROW_H)]
+        if self.rows == 2:
+            out.append(("VGND", T.DBL_H))
+        return out
+
+    def _draw_half(self, half, gap_feats, err):
         for isl in self.islands:
-            self._draw_island(isl, gap_feats, err)
+            if isl.half == half:
+                self._draw_island(isl, gap_feats, err)
         # gate contacts
-        for x, net in self.pads:
+        for x, net, h in self.pads:
+            if h != half:
+                continue
             touched = []
             for isl in self.islands:
+                if isl.half != half:
+                    continue
                 for i, g in enumerate(isl.gates):
                     gx = isl.gate_x(i)
                     if abs(gx - x) < 0.165 + 0.075 - 1e-9:
@@ -124,10 +189,9 @@ class Cell:
             self.add("poly", x - 0.165, T.POLY_PAD_Y[0], x + 0.165, T.POLY_PAD_Y[1])
             self.add("licon1", x - 0.085, T.PC_Y[0], x + 0.085, T.PC_Y[1])
             gap_feats.setdefault(net, []).append((x - 0.165, x + 0.165))
-        for layer, r, net in self.explicit:
-            self.add(layer, *r, net)
-        for net, r in self.extra:
-            self.access.setdefault(net, []).append(self.add("li1", *r, net))
+
+    def _draw_bands(self, gap_feats, err):
+        W = self.width
         # band segments, one per net, then pin extension to reach two met1 tracks
         segs = {n: [min(a for a, _ in v), max(b for _, b in v)] for n, v in gap_feats.items() if n not in RAILS}
         order = sorted(segs, key=lambda n: segs[n][0])
@@ -143,18 +207,6 @@ class Cell:
             r = self.add("li1", segs[n][0], T.BAND_Y[0], segs[n][1], T.BAND_Y[1], n)
             if n in self.pins:
                 self.pin_rects.setdefault(n, []).append(r)
-        for n in self.pins:
-            self.pin_rects.setdefault(n, []).extend(self.access.get(n, []))
-        for n in self.pins:
-            if n not in self.pin_rects:
-                raise err(f"pin {n} has no li1 band shape")
-            hits = T.track_hits(self.pin_rects[n])
-            if len(hits) < 2:
-                raise err(f"pin {n} has {len(hits)} met1 track hits (< 2)")
-        self._check_li_spacing(err)
-        # labels
-        self.labels = [(n, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for n, rs in self.pin_rects.items() for r in rs[:1]]
-        return self
 
     def _check_li_spacing(self, err):
         """li1 shapes of different nets must keep li.3 spacing (catches hand-drawn shapes too)."""
@@ -168,8 +220,12 @@ class Cell:
                 if (dx * dx + dy * dy) ** 0.5 < T.LI_SP - 1e-9 and not (dx > 0 and dy > 0 and max(dx, dy) >= T.LI_SP):
                     raise err(f"li1 of {na} and {nb} closer than {T.LI_SP} at {a} / {b}")
 
+    def _band(self, x0, x1):
+        """The band rect from x0 to x1 in absolute coordinates (mirrored in the upper half)."""
+        return (x0,) + tuple(self._my(*T.BAND_Y))[:1] + (x1,) + tuple(self._my(*T.BAND_Y))[1:]
+
     def _extend_for_tracks(self, net, seg, lo, hi, others):
-        if len(T.track_hits([(seg[0], T.BAND_Y[0], seg[1], T.BAND_Y[1])] + others)) >= 2:
+        if len(T.track_hits([self._band(seg[0], seg[1])] + others)) >= 2:
             return
         # try growing to the right, then to the left, then both, by whole tracks
         cands = []
@@ -183,7 +239,7 @@ class Cell:
                 for x in xs:
                     if x - 0.085 >= lo - 1e-9 and x + 0.085 <= hi + 1e-9:
                         na, nb = min(na, x - 0.085), max(nb, x + 0.085)
-                n = len(T.track_hits([(na, T.BAND_Y[0], nb, T.BAND_Y[1])] + others))
+                n = len(T.track_hits([self._band(na, nb)] + others))
                 if n >= 2:
                     cands.append(((nb - na), na, nb))
         if cands:
@@ -238,7 +294,7 @@ class Cell:
 
     def _needs_band(self, net, isl, i):
         """A single-row column net joins the band when the net also appears elsewhere (a pad, another column)."""
-        count = sum(1 for _, n in self.pads if n == net)
+        count = sum(1 for _, n, _ in self.pads if n == net)
         for j in self.islands:
             for k, (a, b) in enumerate(j.cols):
                 if (j is not isl or k != i) and net in (a, b):
@@ -274,14 +330,17 @@ class Cell:
                 top.shapes(ly.layer(*T.L["li1.pin"])).insert(db.Box(*(int(round(v * 1000)) for v in r)))
         for n, x, y in self.labels:
             text("li1.label", n, x, y)
-        for net, yc in (("VGND", 0.0), ("VPWR", T.ROW_H)):
+        for net, yc in self.rails():
             top.shapes(ly.layer(*T.L["met1.pin"])).insert(
-                db.Box(0, int((yc - T.M1_RAIL_HALF) * 1000), int(self.width * 1000), int((yc + T.M1_RAIL_HALF) * 1000)))
+                db.Box(0, int(round((yc - T.M1_RAIL_HALF) * 1000)), int(self.width * 1000), int(round((yc + T.M1_RAIL_HALF) * 1000))))
             text("met1.label", net, self.width / 2, yc)
         text("nwell.label", "VPB", self.width / 2, T.ROW_H)
         top.shapes(ly.layer(*T.L["nwell.pin"])).insert(db.Box(0, int(2.635 * 1000), int(self.width * 1000), int(2.805 * 1000)))
-        text("pwell.label", "VNB", self.width / 2, 0.0)
-        top.shapes(ly.layer(*T.L["pwell.pin"])).insert(db.Box(0, -85, int(self.width * 1000), 85))
+        for net, yc in self.rails():       # the p substrate under each VGND rail
+            if net == "VGND":
+                yi = int(round(yc * 1000))
+                text("pwell.label", "VNB", self.width / 2, yc)
+                top.shapes(ly.layer(*T.L["pwell.pin"])).insert(db.Box(0, yi - 85, int(self.width * 1000), yi + 85))
         opt = db.SaveLayoutOptions()
         opt.write_context_info = False
         ly.write(str(path), opt)

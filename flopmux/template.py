@@ -9,6 +9,14 @@ ROW_H = 2.72
 SITE_W = 0.46
 SITE = "unithd"
 DBL_SITE = "flopmux_dbl"          # 5.44 um site declared by the library LEF (release 2)
+TEMPLATES = {"row": 1, "double": 2}   # cell.yaml `template:` -> height in rows
+
+# Double-height frame (template: double), 5.44 um: VGND rails at y=0 and y=DBL_H, VPWR at y=ROW_H. The lower
+# half is the single-height row upright, the upper half the same row mirrored about y=ROW_H (a flipped row),
+# so every layer of the upper half is y -> DBL_H - y of the lower half. The nwell, psdm and hvtp bands of the
+# two halves meet across the VPWR rail and are drawn as one band each. The met1 tracks (0.17 + k*0.34) are
+# symmetric about y=ROW_H (DBL_H - 0.17 = 0.17 + 15*0.34), so both halves see the same track grid.
+DBL_H = 2 * 2.72
 
 # rails
 M1_RAIL_HALF = 0.24               # met1 rail y -0.24..0.24 and 2.48..2.96

@@ -53,8 +53,8 @@ def test_lef_contents(fresh_lef, artifacts):
     for a in artifacts.values():
         m = lib["macros"][a.spec.name]
         assert m["class"] == "CORE" and m["foreign"] == a.spec.name and m["symmetry"] == "X Y"
-        assert m["size"] == (a.layout.width, T.ROW_H)
-        assert m["site"] == T.SITE
+        assert m["size"] == (a.layout.width, a.spec.rows * T.ROW_H)
+        assert m["site"] == (T.SITE if a.spec.rows == 1 else T.DBL_SITE)
         # signal pins: exactly the generator's pin rectangles (union), direction from cell.yaml
         for pin, d in a.spec.pins.items():
             p = m["pins"][pin]

@@ -3,6 +3,12 @@
 The array visits every ordered pair of its members (library cells and kit cells) as left/right neighbours at
 least once, by an Euler circuit of the complete directed graph with self-loops, so each cell stands beside
 itself and beside every other cell, in upright and flipped rows.
+
+Double-height cells (5.44 um, VGND - VPWR - VGND) span an upright row and the flipped row above it, so they
+stand on even rows only; a row list names such a cell in both of its rows at the same x, and it is placed
+once (from the even row). With double-height members the array is built of row pairs whose two rows hold the
+same sequence, so every single-height cell stands beside every double-height one in an upright and in a
+flipped row; the double-height cells alternate between R0 and MX (mirrored about their middle rail).
 """
 from __future__ import annotations
 from pathlib import Path
@@ -39,7 +45,8 @@ def _load(gds_files):
 
 def _place_rows(ly, top, rows):
     import klayout.db as db
-    dbu = ly.dbu
+    spans = {}          # (row, x) -> name of a double-height cell placed from the row below
+    ndbl = 0
     for r, names in enumerate(rows):
         x = 0.0
         flipped = r % 2 == 1
@@ -47,14 +54,40 @@ def _place_rows(ly, top, rows):
             c = ly.cell(name)
             if c is None:
                 raise KeyError(name)
-            w = c.dbbox().width()
+            if _rows_of(c) == 2:
+                if flipped:
+                    if spans.pop((r, round(x, 3)), None) != name:
+                        raise ValueError(f"{name} in flipped row {r} at x={x} without its lower half in row {r - 1}")
+                else:
+                    if r + 1 >= len(rows):
+                        raise ValueError(f"{name} in the top row {r}: no row above for its upper half")
+                    spans[(r + 1, round(x, 3))] = name
+                    mx = ndbl % 2 == 1
+                    ndbl += 1
+                    t = db.DCplxTrans(1, 0, mx, x, (r + 2) * T.ROW_H if mx else r * T.ROW_H)
+                    top.insert(db.DCellInstArray(c.cell_index(), t))
+                x += _width(c)
+                continue
             if flipped:     # mirror about the row's middle: rows r and r+1 share a rail
                 t = db.DCplxTrans(1, 0, True, x, (r + 1) * T.ROW_H)
             else:
                 t = db.DCplxTrans(1, 0, False, x, r * T.ROW_H)
             top.insert(db.DCellInstArray(c.cell_index(), t))
             x += _width(c)
+    if spans:
+        raise ValueError(f"double-height cells without their upper half: {spans}")
     return top
+
+
+def _rows_of(c):
+    """Cell height in rows (1 or 2) from its areaid.sc box."""
+    ly = c.layout()
+    li = ly.find_layer(*T.L["areaid.sc"])
+    h = round(c.dbbox_per_layer(li).height(), 3)
+    n = round(h / T.ROW_H)
+    if n not in (1, 2) or abs(n * T.ROW_H - h) > 1e-6:
+        raise ValueError(f"{c.name}: height {h} is neither one nor two rows")
+    return n
 
 
 def _width(c):
@@ -79,7 +112,10 @@ def _write(ly, top, out: Path):
 def between_taps(gds: Path, name: str, out: Path, top_name=None):
     ly = _load([gds])
     top = ly.create_cell(top_name or f"taps_{name}")
-    _place_rows(ly, top, [[TAP, name, TAP]])
+    rows = [[TAP, name, TAP]]
+    if _rows_of(ly.cell(name)) == 2:            # taps in both rows the cell spans
+        rows = rows * 2
+    _place_rows(ly, top, rows)
     return _write(ly, top, out)
 
 
@@ -87,6 +123,8 @@ def array(gds_by_name: dict, out: Path, top_name="flopmux_array"):
     ly = _load(list(gds_by_name.values()))
     nodes = list(gds_by_name) + list(KIT_NEIGHBOURS)
     seq = euler_sequence(nodes)
+    if any(_rows_of(ly.cell(n)) == 2 for n in gds_by_name):
+        return _array_pairs(ly, seq, out, top_name)
     rows, cur, run = [], [TAP], 0.0
     for name in seq:
         w = _width(ly.cell(name))
@@ -115,3 +153,27 @@ def pairs_in(rows):
     for r in rows:
         s.update(zip(r, r[1:]))
     return s
+
+
+def _array_pairs(ly, seq, out, top_name):
+    """Row pairs (upright row, flipped row above it) holding the same chunk of the sequence: double-height
+    cells span the pair, single-height cells stand in both rows, every row starts and ends with a tap."""
+    chunks, cur, run = [], [TAP], 0.0
+    for name in seq:
+        w = _width(ly.cell(name))
+        if run + w > MAX_RUN_UM:
+            last = cur[-1]
+            cur.append(TAP)
+            chunks.append(cur)
+            cur, run = [TAP, last], (0.0 if last == TAP else _width(ly.cell(last)))
+        cur.append(name)
+        run = 0.0 if name == TAP else run + w
+    cur.append(TAP)
+    chunks.append(cur)
+    rows = []
+    for ch in chunks:
+        rows += [list(ch), list(ch)]
+    top = ly.create_cell(top_name)
+    _place_rows(ly, top, rows)
+    _write(ly, top, out)
+    return out, rows
