@@ -22,6 +22,11 @@ Both create `.venv` and install the Python packages of `requirements.txt` from P
 Cell names follow `flopmux__<family>_<drive>`, Liberty files `flopmux__<corner>.lib` with kit corner names;
 `flopmux/names.py` is the one parser of this grammar.
 
+Templates (`template:` in cell.yaml): `row` (single height, the kit's `unithd` site 0.46 x 2.72) and `double`
+(5.44 um, the library's own `flopmux_dbl` site declared in `lib/flopmux.lef`: VGND rails at both outer edges,
+VPWR in the middle, lower half upright, upper half flipped; placed with `initialize_floorplan ... -additional_sites
+flopmux_dbl`, in ORFS `ADDITIONAL_SITES`).
+
 ## What `make` and `make test` do
 - `make` (`python -m flopmux build`): for every cell, the layout generator writes GDS, xschem netlists the
   schematic, Magic extracts an LVS netlist and a netlist with parasitic capacitance (both canonically sorted,
