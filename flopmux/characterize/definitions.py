@@ -133,11 +133,12 @@ FUNC_TRI_R = 200e3
 
 # kit equivalents (family -> kit family): max_capacitance per drive is read from the kit lib of the same corner
 KIT_EQUIV = {"inv": "inv", "buf": "buf", "tie": "conb", "tcff": "dfxtp", "tgff": "dfxtp", "tcffr": "dfrtp",
-             "cfglat": "dlxtp", "rbtri": "ebufn"}
+             "cfglat": "dlxtp", "rbtri": "ebufn", "lut2": "mux4"}
 
 
 # our pin -> the kit equivalent's pin where the names differ (rbtri's EN is active high, ebufn's TE_B low)
-KIT_PIN = {"cfglat": {"WE": "GATE"}, "rbtri": {"EN": "TE_B"}}
+KIT_PIN = {"cfglat": {"WE": "GATE"}, "rbtri": {"EN": "TE_B"},
+           "lut2": {"C0": "A0", "C1": "A1", "C2": "A2", "C3": "A3", "Y": "X"}}
 
 
 def kit_pin(spec, pin):
@@ -172,7 +173,7 @@ def kit_attr(cell, pin, attr, corner_name):
 
 
 def max_capacitance(spec, pin, corner_name):
-    return kit_attr(kit_cell(spec), pin, "max_capacitance", corner_name)
+    return kit_attr(kit_cell(spec), kit_pin(spec, pin), "max_capacitance", corner_name)
 
 
 def transition_limited_load(timings):
