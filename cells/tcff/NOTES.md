@@ -66,3 +66,15 @@ What was measured on the way (same bench, ss -40 / ss 25 / sf -40 unless noted):
 Next: get m and mb (about 3 fF and 2 fF of wiring) apart or shorter where both cross the CLK region (m to N8,
 mb to N10), e.g. a slave order that puts N8 and N10 at the master side, or met2 for one of them once the LEF
 writer emits met2 obstructions; or a sizing that writes the master faster at ss -40 (re-run the schematic sweep).
+
+## Session 2, last attempt at ss -40C (layout restored; numbers from bench.py on extracted netlists)
+- Base layout: m-mb coupling 0.546 fF; 14/15 (ss -40C fails bits 0, 3, 6, 8).
+- nc1 moved between m and mb (m-mb 0.409 fF): ss -40C still fails and ss 25C newly fails bit 2 (nc1 falls while
+  m rises, so m-nc1 coupling hurts as much as it removed).
+- Master block shifted left 0.34 um (m-mb 0.503 fF): ss -40C fails one more bit.
+- Of the coupling, 0.17-0.19 fF is inside the m -> mb inverter (mb drain strip beside the m gate); the mb route
+  adds ~0.31 fF, tightest where mb steps from N2 up to level G at x 7.58 under m's contact.
+- Netlist edits (ss corners only): with P4 1.0, ss -40C passes only at m-mb ~0.15 fF; with P4 0.42-0.7 all three
+  ss points pass at 0.25 fF (P4 0.42: also at 0.30 fF); >= 0.35 fF fails for every P4 tried.
+- Next: P4 0.42 (layout and .sch), m-mb <= 0.30 fF by a supply strap or a net that rises with m between them, or
+  a slave order with N8/N10 next to the inverter; then the full 15-point sweep.
