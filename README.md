@@ -12,7 +12,8 @@ Both create `.venv` and install the Python packages of `requirements.txt` from P
 
 ## Layout of the repository
 - `cells/<family>/`: a cell family's sources: `cell.yaml` (pins, function, drives and their generator
-  parameters), `flopmux__<cell>_<drive>.sch` (xschem schematics), `layout.py` (the layout generator's input).
+  parameters), `flopmux__<cell>_<drive>.sch` (xschem schematics), `layout.py` (the layout generator's input). A family whose spec is still
+  `cell.yaml.wip` (work in progress: today `tcff`, `lut2`) is not built and not in lib/; its NOTES.md says why.
 - `flopmux/`: the Python package: `template.py` (row, site, rails, tracks, layers: written once), `layout.py`
   (layout generator writing GDS with klayout.db), tool wrappers (`magic.py`, `netgen.py`, `xschem.py`,
   `klayout.py`, `ngspice.py`, `openroad.py`) returning structured results, `characterize/`, `views/`, `checks/`.
