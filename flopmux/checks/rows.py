@@ -119,12 +119,9 @@ def between_taps(gds: Path, name: str, out: Path, top_name=None):
     return _write(ly, top, out)
 
 
-def array(gds_by_name: dict, out: Path, top_name="flopmux_array"):
-    ly = _load(list(gds_by_name.values()))
-    nodes = list(gds_by_name) + list(KIT_NEIGHBOURS)
-    seq = euler_sequence(nodes)
-    if any(_rows_of(ly.cell(n)) == 2 for n in gds_by_name):
-        return _array_pairs(ly, seq, out, top_name)
+def _chunks(ly, seq):
+    """The sequence cut into rows of at most MAX_RUN_UM between taps; each row after the first repeats the last
+    cell of the one before, so no neighbour pair is lost."""
     rows, cur, run = [], [TAP], 0.0
     for name in seq:
         w = _width(ly.cell(name))
@@ -138,6 +135,16 @@ def array(gds_by_name: dict, out: Path, top_name="flopmux_array"):
         run = 0.0 if name == TAP else run + w
     cur.append(TAP)
     rows.append(cur)
+    return rows
+
+
+def array(gds_by_name: dict, out: Path, top_name="flopmux_array"):
+    ly = _load(list(gds_by_name.values()))
+    nodes = list(gds_by_name) + list(KIT_NEIGHBOURS)
+    seq = euler_sequence(nodes)
+    if any(_rows_of(ly.cell(n)) == 2 for n in gds_by_name):
+        return _array_pairs(ly, seq, out, top_name)
+    rows = _chunks(ly, seq)
     # last row of a flipped pair must not leave an odd row count unchecked: duplicate row 0 flipped if needed
     if len(rows) % 2:
         rows.append(list(reversed(rows[0])))
@@ -158,18 +165,7 @@ def pairs_in(rows):
 def _array_pairs(ly, seq, out, top_name):
     """Row pairs (upright row, flipped row above it) holding the same chunk of the sequence: double-height
     cells span the pair, single-height cells stand in both rows, every row starts and ends with a tap."""
-    chunks, cur, run = [], [TAP], 0.0
-    for name in seq:
-        w = _width(ly.cell(name))
-        if run + w > MAX_RUN_UM:
-            last = cur[-1]
-            cur.append(TAP)
-            chunks.append(cur)
-            cur, run = [TAP, last], (0.0 if last == TAP else _width(ly.cell(last)))
-        cur.append(name)
-        run = 0.0 if name == TAP else run + w
-    cur.append(TAP)
-    chunks.append(cur)
+    chunks = _chunks(ly, seq)
     rows = []
     for ch in chunks:
         rows += [list(ch), list(ch)]
