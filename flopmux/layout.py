@@ -154,6 +154,7 @@ class Cell:
             self._flip = half == 1
             self._draw_bands(feats[half], err)
         self._flip = False
+        self._edge_npc()
         for n in self.pins:
             self.pin_rects.setdefault(n, []).extend(self.access.get(n, []))
         for n in self.pins:
@@ -167,6 +168,25 @@ class Cell:
         self.labels = [(n, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for n, rs in self.pin_rects.items() for r in rs[:1]]
         self.labels += [(n, x, y) for n, x, y in self.more_labels]
         return self
+
+    def _edge_npc(self):
+        """npc within template.NPC_EDGE of the left and right edges is cut to the template band there (in both
+        halves of a double-height cell), whatever the cell drew: the edge profile is the template's alone."""
+        import klayout.db as db
+        u = lambda v: int(round(v * 1000))
+        W, H, e = self.width, self.height, T.NPC_EDGE
+        reg = db.Region([db.Box(*map(u, r)) for r in self.shapes.get("npc", [])])
+        reg -= db.Region([db.Box(u(-1), u(-1), u(e), u(H + 1)), db.Box(u(W - e), u(-1), u(W + 1), u(H + 1))])
+        bands = [T.NPC_Y] + ([(T.snap(T.DBL_H - T.NPC_Y[1]), T.snap(T.DBL_H - T.NPC_Y[0]))] if self.rows == 2 else [])
+        for y0, y1 in bands:
+            for x0, x1 in ((0, e), (W - e, W)):
+                reg.insert(db.Box(u(x0), u(y0), u(x1), u(y1)))
+        out = []
+        for poly in reg.merged().each():
+            for t in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                b = t.bbox()
+                out.append(tuple(round(v / 1000, 3) for v in (b.left, b.bottom, b.right, b.top)))
+        self.shapes["npc"] = sorted(out)
 
     def rails(self):
         """(net, y) of the met1/li1 rails: VGND at 0, VPWR at ROW_H; double height adds VGND at 2*ROW_H."""

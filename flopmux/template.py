@@ -31,6 +31,15 @@ PSDM_Y = (1.355, 2.91)
 HVTP_Y = (1.25, 2.72)
 NPC_Y = (0.975, 1.345)
 
+# Cell edges: what a cell may draw near its left and right edges, so that it abuts every kit cell (the kit's edge
+# types are enumerated from its GDS by flopmux/checks/kitedges.py, and every cell is checked beside each of them).
+# Within NPC_EDGE (npc.2, npc spacing 0.27) of either edge, npc is exactly the band NPC_Y (mirrored in the upper
+# half of a double-height cell), the band most kit cells draw at their edges: any other profile there leaves a
+# notch or a gap under 0.27 against some kit cell's npc (conb_1 draws npc from 0.255 inside its edge up to 2.52).
+# Layout.draw() cuts a cell's npc to this profile; a poly contact that then loses its npc enclosure (licon.15)
+# is the generator's to move inward.
+NPC_EDGE = 0.27
+
 # device rows
 NDIFF_BOT = 0.235
 PDIFF_BOT = 1.485
@@ -66,6 +75,12 @@ M2_W = 0.14
 M2_SP = 0.14
 M2_EDGE = 0.07
 VIA = 0.15
+
+# Device and routing layers keep half their spacing rule from the left and right edges (the kit's own convention,
+# so two abutting cells meet the whole rule; rails excepted): diff 0.27, poly 0.21, licon 0.17, li1 0.17,
+# mcon 0.19, met1 0.14, via 0.17, met2 0.14. flopmux/checks/kitedges.py checks every cell against it.
+EDGE_KEEP = {"diff": 0.135, "poly": 0.105, "licon1": 0.085, "li1": EDGE_LI, "mcon": 0.095, "met1": 0.07,
+             "via": 0.085, "met2": M2_EDGE}
 
 # GDS layers (kit layer names)
 L = {

@@ -37,6 +37,15 @@ def euler_sequence(nodes):
     return [nodes[i] for i in reversed(seq)]
 
 
+def item_name(item):
+    """A row item is a cell name, or (cell name, True) for the cell mirrored in x (FN in an upright row)."""
+    return item[0] if isinstance(item, tuple) else item
+
+
+def item_mirrored(item):
+    return isinstance(item, tuple) and bool(item[1])
+
+
 def _load(gds_files):
     import klayout.db as db
     ly = db.Layout()
@@ -53,11 +62,14 @@ def _place_rows(ly, top, rows):
     for r, names in enumerate(rows):
         x = 0.0
         flipped = r % 2 == 1
-        for name in names:
+        for item in names:
+            name, fx = item_name(item), item_mirrored(item)
             c = ly.cell(name)
             if c is None:
                 raise KeyError(name)
             if _rows_of(c) == 2:
+                if fx:
+                    raise ValueError(f"{name}: double-height cells are not mirrored in x here")
                 if flipped:
                     if spans.pop((r, round(x, 3)), None) != name:
                         raise ValueError(f"{name} in flipped row {r} at x={x} without its lower half in row {r - 1}")
@@ -71,10 +83,12 @@ def _place_rows(ly, top, rows):
                     top.insert(db.DCellInstArray(c.cell_index(), t))
                 x += _width(c)
                 continue
+            w = _width(c)
             if flipped:     # mirror about the row's middle: rows r and r+1 share a rail
-                t = db.DCplxTrans(1, 0, True, x, (r + 1) * T.ROW_H)
+                t = (db.DCplxTrans(1, 180, False, x + w, (r + 1) * T.ROW_H) if fx
+                     else db.DCplxTrans(1, 0, True, x, (r + 1) * T.ROW_H))
             else:
-                t = db.DCplxTrans(1, 0, False, x, r * T.ROW_H)
+                t = db.DCplxTrans(1, 180, True, x + w, r * T.ROW_H) if fx else db.DCplxTrans(1, 0, False, x, r * T.ROW_H)
             top.insert(db.DCellInstArray(c.cell_index(), t))
             x += _width(c)
     if spans:
@@ -127,14 +141,14 @@ def _chunks(ly, seq):
     cell of the one before, so no neighbour pair is lost."""
     rows, cur, run = [], [TAP], 0.0
     for name in seq:
-        w = _width(ly.cell(name))
+        w = _width(ly.cell(item_name(name)))
         if run + w > MAX_RUN_UM:
             # close the row with a tap; the next row repeats the last cell so no neighbour pair is lost, unless
             # the two are too wide to stand together between taps (never_adjacent)
             last = cur[-1]
             cur.append(TAP)
             rows.append(cur)
-            wl = 0.0 if last == TAP else _width(ly.cell(last))
+            wl = 0.0 if last == TAP else _width(ly.cell(item_name(last)))
             cur, run = ([TAP, last], wl) if wl + w <= TAP_GAP_UM else ([TAP], 0.0)
         cur.append(name)
         run = 0.0 if name == TAP else run + w
