@@ -9,6 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 import math
 from . import template as T
+from .checks import pinroom
 
 RAILS = ("VGND", "VPWR")
 
@@ -160,14 +161,90 @@ class Cell:
         for n in self.pins:
             if n not in self.pin_rects:
                 raise err(f"pin {n} has no li1 band shape")
-            hits = T.track_hits(self.pin_rects[n])
-            if len(hits) < 2:
-                raise err(f"pin {n} has {len(hits)} met1 track hits (< 2)")
+        self._room()
+        for n in self.pins:
+            usable = [(x, y) for x, y, ok in pinroom.grid_crossings(self.pin_rects[n], self.shapes.get("met1", [])) if ok]
+            if len(usable) < pinroom.MIN_CROSSINGS:
+                raise err(f"pin {n} has {len(usable)} usable met1 track crossings {usable} (< {pinroom.MIN_CROSSINGS})")
         self._check_li_spacing(err)
         # labels
         self.labels = [(n, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2) for n, rs in self.pin_rects.items() for r in rs[:1]]
         self.labels += [(n, x, y) for n, x, y in self.more_labels]
         return self
+
+    def _room(self, reach=0.7):
+        """Pins with fewer than pinroom.MIN_CROSSINGS usable met1 crossings (flopmux.checks.pinroom's rule, here on
+        the cell's own met1) get li1 extensions (straight or L-shaped, 0.17 wide) from any li1 of their net to more
+        grid points within `reach`, the smallest first; the extensions become pin shapes, where the pin's li1 with the extension adds no li.3 (0.17) spacing or notch against
+        itself or any li1 of another net, and stays template.EDGE_LI inside the cell's sides. A pin that still
+        lacks room is left to the caller."""
+        import klayout.db as db
+        met1 = self.shapes.get("met1", [])
+        h, W = 0.085, self.width
+        u = lambda v: int(round(v * 1000))
+        reg = lambda rects: db.Region([db.Box(*map(u, r)) for r in rects]).merged()
+        sp = u(T.LI_SP)
+
+        def faults(own, other):     # spacing / notch violations and shapes of other nets touched
+            return own.space_check(sp).count() + own.separation_check(other, sp).count() + \
+                other.interacting(own).count()
+
+        for n in sorted(self.pins):
+            while True:
+                have = pinroom.grid_crossings(self.pin_rects[n], met1)
+                if sum(ok for _, _, ok in have) >= pinroom.MIN_CROSSINGS:
+                    break
+                taken = {(x, y) for x, y, ok in have if ok}
+                own_rects = set(self.nets.get(n, [])) | set(self.pin_rects[n])
+                own, other = reg(own_rects), reg([q for q in self.shapes.get("li1", []) if q not in own_rects])
+                base = faults(own, other)
+                rs = sorted(own_rects)          # any li1 of the pin's net can lead to a new pin shape
+                x0, y0 = min(r[0] for r in rs) - reach, min(r[1] for r in rs) - reach
+                x1, y1 = max(r[2] for r in rs) + reach, max(r[3] for r in rs) + reach
+                best = None
+                for x, y in T.track_points(x0, y0, x1, y1):
+                    if (x, y) in taken or not pinroom.pad_clear(x, y, met1):
+                        continue
+                    s = (x - h, y - h, x + h, y + h)
+                    if s[0] < T.EDGE_LI - 1e-9 or s[2] > W - T.EDGE_LI + 1e-9:
+                        continue
+                    for r in rs:
+                        for path in self._paths(r, x, y):
+                            cost = sum((e[2] - e[0]) * (e[3] - e[1]) for e in path)
+                            if best is not None and cost >= best[0]:
+                                continue
+                            if faults(own + reg(path), other) > base:
+                                continue
+                            best = (cost, path)
+                if best is None:
+                    break
+                for e in best[1]:
+                    self.shapes.setdefault("li1", []).append(e)
+                    self.nets.setdefault(n, []).append(e)
+                    self.pin_rects[n].append(e)
+
+    @staticmethod
+    def _paths(r, x, y, h=0.085):
+        """li1 paths (lists of rects 0.17 wide) from rect r to the mcon square at (x, y): straight when the square
+        lies in r's column or row, else the two L shapes leaving r horizontally or vertically."""
+        def leg(a, b):        # from the 0.17 square a to the 0.17 square b, same row or column
+            return tuple(T.snap(v) for v in (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])))
+        sq = lambda cx, cy: (cx - h, cy - h, cx + h, cy + h)
+        clamp = lambda v, lo, hi: min(max(v, lo), hi)
+        if r[2] - r[0] < 2 * h - 1e-9 or r[3] - r[1] < 2 * h - 1e-9:
+            return []
+        inx = r[0] - 1e-9 <= x - h and x + h <= r[2] + 1e-9
+        iny = r[1] - 1e-9 <= y - h and y + h <= r[3] + 1e-9
+        if inx:
+            return [[leg(sq(x, clamp(y, r[1] + h, r[3] - h)), sq(x, y))]]
+        if iny:
+            return [[leg(sq(clamp(x, r[0] + h, r[2] - h), y), sq(x, y))]]
+        out = []
+        yc = clamp(y, r[1] + h, r[3] - h)          # leave r horizontally at yc, then up / down to (x, y)
+        out.append([leg(sq(clamp(x, r[0] + h, r[2] - h), yc), sq(x, yc)), leg(sq(x, yc), sq(x, y))])
+        xc = clamp(x, r[0] + h, r[2] - h)          # leave r vertically at xc, then across to (x, y)
+        out.append([leg(sq(xc, clamp(y, r[1] + h, r[3] - h)), sq(xc, y)), leg(sq(xc, y), sq(x, y))])
+        return out
 
     def _edge_npc(self):
         """npc within template.NPC_EDGE of the left and right edges is cut to the template band there (in both

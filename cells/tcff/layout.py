@@ -18,7 +18,7 @@ an li1 band (y 1.265..1.435) from c2 to the g3 contact, above the D contact, whi
 the D pin li at y 0.765..0.935.
 met1, six horizontal levels (centre y): A 0.495 nc1, nc2 | N2 0.845 mb (cI2..g7), s | G 1.175 mb (g7..c11)
 | M 1.515 m, sb | P2 1.855 sh, m over the D region | P1 2.225 pm. Landings of adjacent levels are >= 0.43
-apart in x. Pin access: D at y 0.85, CLK at y 1.19, Q on its strip.
+apart in x. Pin access: D at y 0.85, CLK at y 1.19 (x 6.97 and 7.31), Q on its strip.
 """
 from flopmux import template as T
 
@@ -59,7 +59,7 @@ def xs(p):
     x["g4"] = x["cM"] + 0.23
     x["c5"] = x["g4"] + 0.54                       # mb N2 landing on the g4 contact 0.43 from nc1's A landing
     x["g5"] = x["c5"] + 0.23
-    x["c6"] = x["g5"] + 0.23                       # 5.61, on a track (CLK pin)
+    x["c6"] = x["g5"] + 0.23                       # 7.31, on a track (CLK pin)
     x["g6"] = x["c6"] + 0.23
     x["c7"] = x["g6"] + 0.28
     x["g7"] = x["c7"] + 0.25
@@ -189,9 +189,10 @@ def shapes(p):
     r("npc", X["g2"] - 0.1, 0.745, xd + 0.185, 1.115)
     r("li1", xd - H, 0.765, xd + H, 1.095, "D")
     r("li1", X["c2"] + 0.255, 0.765, X["c2"] + 0.765, 0.935, "D")
-    # CLK: pad over c6 (li 0.765..1.325) and a bar to the left at 0.765..0.935
+    # CLK: the g5 contact over c6 (a track) and an li1 stub to the left onto the next met1 x track, both at y 1.19
+    # (mb's N2 line covers the y 0.85 track points)
     xc = pads["g5"]
-    r("li1", xc - H, 0.765, xc + H, PAD[1], "CLK")
+    r("li1", xc - 0.34 - H, 1.19 - H, xc - H, 1.19 + H, "CLK")
     # met1
     for net, (lev, pts) in ROUTES.items():
         y = LEV[lev]

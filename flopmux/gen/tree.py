@@ -51,11 +51,16 @@ JOG_LO = (1.275, 1.425)      # lower half poly jog: 0.21 from the lower and uppe
 UCUT_HI = (1.50, 1.67)       # upper half upper row (bent n-R gate: jog low)
 JOG_HI = (1.09, 1.24)
 STUB = (0.73, 0.88)          # upper half: n-R poly bent right 0.075 above the n diffusion
-ML = (0.815, 1.045)          # met1 lines (mcon 0.03 inside)
-MM = (1.185, 1.415)
+# met1 levels (half y) of a half's lines: each the 0.23-tall extent of an mcon pad (0.03 above and below the mcon).
+# WIDE: lines as tall as their pads, 0.14 apart (no grid). NARROW: pads centred on met1 track rows and the line
+# between them M1_LINE tall about the same centre, so a line takes one track row and leaves the rows next to it to
+# the router's via pads (flopmux/checks/pinroom.py) but near its own pads; a half whose pins need those rows
+# draws NARROW (its lines on rows whose pads come no closer than 0.377 in x, or they break m1.2).
+WIDE = {"NL": (0.38, 0.61), "ML": (0.815, 1.045), "MM": (1.185, 1.415), "PL": (2.11, 2.34)}
+NARROW = {"NL": (0.395, 0.625), "ML": (0.735, 0.965), "MM": (1.075, 1.305), "PL": (2.095, 2.325)}   # tracks .51 .85 1.19 2.21
 MV = (1.555, 1.875)          # via pad (met1), via 1.64..1.79, mcon 1.63..1.80
 VIA_Y = (1.64, 1.79)
-PL = (2.11, 2.34)            # p lane
+M1_LINE = 0.14               # met1 width (m1.1)
 NPC = {False: (0.745, 1.955), True: (0.745, 1.77)}
 PSDM_BOT = {False: 1.965, True: 1.78}   # upper-row cut top + licon.9 0.11; p diffusion enclosed by >= 0.125
 W = 0.42
@@ -71,12 +76,17 @@ def mc_y(lv):
 class H(O.Half):
     """Half drawing with the stack above (x absolute, y in half coordinates)."""
 
-    def __init__(self, c, up, pins, net, bent=None):
+    def __init__(self, c, up, pins, net, bent=None, narrow=False):
         """bent: the stack of the bent X core (upper pad row UCUT_HI, jog JOG_HI, npc / psdm moved down with it),
-        default in the upper half only; the p diffusion top stays the half's (PB_HI / PB_LO)."""
+        default in the upper half only; the p diffusion top stays the half's (PB_HI / PB_LO). narrow: met1 levels
+        NARROW (else WIDE)."""
         super().__init__(c, up, pins, net)
+        self.narrow = narrow
+        for k, v in (NARROW if narrow else WIDE).items():
+            setattr(self, k, v)
         self.bent = up if bent is None else bent
         self.PB = PB_HI if up else PB_LO
+        self.m1lines, self.m1pads = [], []
         self.UCUT = UCUT_HI if self.bent else UCUT_LO
         self.JOG = JOG_HI if self.bent else JOG_LO
 
@@ -87,13 +97,35 @@ class H(O.Half):
         self.r("licon1", round(x - 0.085, 3), y[0], round(x + 0.085, 3), y[1])
 
     def mc(self, x, lv, pad=True):
+        """mcon at x on level lv; its met1 pad (0.29 x 0.23: m1.4 0.03 all round, m1.5 0.06 at the sides) is drawn
+        by fill_m1."""
         y = mc_y(lv)
         self.r("mcon", round(x - 0.085, 3), y[0], round(x + 0.085, 3), y[1])
         if pad:
-            self.r("met1", round(x - 0.145, 3), lv[0], round(x + 0.145, 3), lv[1])
+            self.m1pads.append((lv, round(x, 3)))
 
     def m1(self, x0, x1, lv):
-        self.r("met1", round(min(x0, x1) - 0.145, 3), lv[0], round(max(x0, x1) + 0.145, 3), lv[1])
+        """A met1 line from pad to pad (x0, x1: mcon centres): NARROW M1_LINE tall about the level's centre."""
+        yc = (lv[0] + lv[1]) / 2
+        a, b = round(min(x0, x1) - 0.145, 3), round(max(x0, x1) + 0.145, 3)
+        y0, y1 = (round(yc - M1_LINE / 2, 3), round(yc + M1_LINE / 2, 3)) if self.narrow else lv
+        self.r("met1", a, y0, b, y1)
+        self.m1lines.append((lv, a, b))
+
+    def fill_m1(self):
+        """The pads of the mcons; pads on one line closer than m1.2 (0.14) are joined at pad height, so no notch
+        is left between them."""
+        on = {}
+        for lv, x in sorted(set(self.m1pads)):
+            self.r("met1", round(x - 0.145, 3), lv[0], round(x + 0.145, 3), lv[1])
+            line = next(((a, b) for l, a, b in self.m1lines if l == lv and a - 1e-9 <= x - 0.145
+                         and x + 0.145 <= b + 1e-9), None)
+            if line:
+                on.setdefault((lv, line), []).append(x)
+        for (lv, _), xs in on.items():
+            for p, q in zip(xs, xs[1:]):
+                if 0 < (q - 0.145) - (p + 0.145) < 0.14 - 1e-9:
+                    self.r("met1", round(p, 3), lv[0], round(q, 3), lv[1])
 
     def col(self, x, nnet, pnet, join=False):
         """Contact column: n contact (VGND: li to the rail), p contact (VPWR: li to the rail); join: li through
@@ -144,11 +176,12 @@ def dev(net, kind, g, a, b, w=None):
 
 
 # ---------------------------------------------------------------------------------------------- blocks
-def xcore(h, xl, xm, xr, s, sb, nleft, nright, pleft, pright, mid, lvl_s=MM, bent=False, pw=W, lvl_sb=PL):
+def xcore(h, xl, xm, xr, s, sb, nleft, nright, pleft, pright, mid, lvl_s=None, bent=False, pw=W, lvl_sb=None):
     """Split-select core: gates at xl, xr around the contacted column xm (net `mid`, li through the gap).
     n-L (sb) and p-R (sb) on one poly with a jog; n-R (s, lower pad) and p-L (s, upper pad) reach the met1 line
     lvl_s by li1; sb's contact: upper pad on p-R, li1 up to the p lane mcon. Devices: n: nleft -[sb]- mid -[s]-
     nright, p: pleft -[s]- mid -[sb]- pright."""
+    lvl_s, lvl_sb = lvl_s or h.MM, lvl_sb or h.PL
     dev(h.net, "n", sb, nleft, mid)
     dev(h.net, "n", s, mid, nright)
     dev(h.net, "p", s, pleft, mid, pw)
@@ -237,7 +270,7 @@ def pair_b(h, x0, a, b, s, sb, node, prev_right, pw=TG_WP):
     return {"l": xl, "m": xm, "r": xr, "end": xe, "right": round(max(xa, ta) + 0.085, 3)}
 
 
-def tg(h, x0, s, sb, d0, d1, t, lvl_s=MM, lvl_sb=PL):
+def tg(h, x0, s, sb, d0, d1, t, lvl_s=None, lvl_sb=None):
     """Level-1 transmission-gate mux on columns d0 x0 | L +0.34 | t +0.68 | R +1.02 | n-R pad +1.47 | d1 +1.81 (the
     bent X core: n-R's contact right of the gate, so the jog sits low)."""
     xl, xm, xr, xe = (round(x0 + d, 3) for d in (0.34, 0.68, 1.02, 1.81))
@@ -282,7 +315,6 @@ L2 = (2.03, 2.30)            # met2 levels (half y) besides MV: L2's top 2.30 st
 LM1 = (1.26, 1.40)           # LM1 / LM2 below MV (above the outer rail's band, 0.38)
 LM2 = (0.98, 1.12)
 M2MV = (1.555, 1.875)        # met2 over a via at MV (via.5a: 0.085 at the ends)
-NL = (0.38, 0.61)            # n lane (met1)
 
 
 def poly_riser(c, lo, hi, x, net):
@@ -314,21 +346,21 @@ def build2(c, p, data, sel, out):
     (OBS) joins pair node -> riser (lower) and riser -> TG column (upper): N1 straight at MV, N0 over it at L2."""
     net = O.Net()
     pins = [*data, *sel, out]
-    lo, hi = H(c, False, pins, net), H(c, True, pins, net)
+    lo, hi = H(c, False, pins, net, narrow=True), H(c, True, pins, net)
     S0, S1 = sel
     # ---- lower half: two level-0 pairs on S0 / S0B, the S0 inverter
     p0 = pair(lo, 0.28, data[0], data[1], S0, "S0B", "N0", (0.51, 2.21), tail=0.33)
     p1 = pair(lo, 2.55, data[2], data[3], S0, "S0B", "N1", (2.89, 4.59))
     xb0 = round(p1["end"] + 0.68, 3)             # S0B | S0 | rail (S0's pin strip reaches the track 0.17 right)
     xg0, xr0 = round(xb0 + 0.34, 3), round(xb0 + 0.61, 3)
-    inv(lo, xr0, xg0, xb0, S0, "S0B", nw=S0_WN, row="up", diff=False, li=(mc_y(MM)[0], UCUT_LO[1] + 0.08))
+    inv(lo, xr0, xg0, xb0, S0, "S0B", nw=S0_WN, row="up", diff=False, li=(mc_y(lo.MM)[0], UCUT_LO[1] + 0.08))
     lo.diff(xb0, xr0, S0_WN)
     lo.col(xr0, "VGND", "VPWR")
     pin_li(lo, S0, xg0, "up", round(xg0 + 0.17, 3))
-    lo.mc(xg0, MM)
-    lo.m1(p0["l"], xg0, MM)                      # S0
-    lo.mc(xb0, PL)
-    lo.m1(p0["r"], xb0, PL)                      # S0B
+    lo.mc(xg0, lo.MM)
+    lo.m1(p0["l"], xg0, lo.MM)                      # S0
+    lo.mc(xb0, lo.PL)
+    lo.m1(p0["r"], xb0, lo.PL)                      # S0B
     # ---- upper half: output inverter | TG | S1 inverter
     xo_r0, xo_g0, xo_x, xo_g1, xo_r1 = 0.28, 0.51, 0.85, 1.19, 1.42
     hi.diff(xo_r0, xo_r1)
@@ -344,19 +376,21 @@ def build2(c, p, data, sel, out):
     hi.full(xo_g1)
     hi.r("poly", round(xo_g0 - 0.075, 3), JOG_LO[0], round(xo_g1 + 0.075, 3), JOG_LO[1])
     hi.pad(xo_g1, "lo", "t")
-    hi.mc(xo_g1, ML)
+    hi.mc(xo_g1, hi.ML)
     t1 = tg(hi, 1.98, S1, "S1B", "N0", "N1", "t")
-    hi.mc(t1["m"], ML)
-    hi.m1(xo_g1, t1["m"], ML)
+    hi.mc(t1["m"], hi.ML)
+    hi.m1(xo_g1, t1["m"], hi.ML)
     xb1, xg1, xr = 4.35, 4.69, 4.96              # S1 inverter (S1B column on the left)
-    inv(hi, xr, xg1, xb1, S1, "S1B", p["inv_wn"], p["inv_wp"], li=(LCUT[0] - 0.08, mc_y(MM)[1]))
+    inv(hi, xr, xg1, xb1, S1, "S1B", p["inv_wn"], p["inv_wp"], li=(LCUT[0] - 0.08, mc_y(hi.MM)[1]))
     pin_li(hi, S1, xg1, "lo", 4.93)
-    hi.mc(xg1, MM)
-    hi.m1(t1["l"], xg1, MM)                      # S1
-    hi.mc(xb1, PL)
-    hi.m1(t1["r"], xb1, PL)                      # S1B p lane
-    # ---- N1 / N0 across the rail on poly, right of the S0 inverter (licon.14: pad cut 0.19 from its diffusion)
-    xn1 = round(xr0 + 0.145 + 0.19 + 0.085, 3)
+    hi.mc(xg1, hi.MM)
+    hi.m1(t1["l"], xg1, hi.MM)                      # S1
+    hi.mc(xb1, hi.PL)
+    hi.m1(t1["r"], xb1, hi.PL)                      # S1B p lane
+    # ---- N1 / N0 across the rail on poly, right of the S0 inverter: the riser 0.075 from its diffusion (poly.4), its
+    # pad cut in the upper pad row, 0.235 below the p diffusion (licon.14 0.19); N0's pad and its npc (licon.15)
+    # stay out of the cell's npc edge band (template.NPC_EDGE)
+    xn1 = round(xr0 + 0.145 + 0.075 + 0.075, 3)
     xn0 = round(xn1 + 0.54, 3)
     poly_riser(c, lo, hi, xn1, "N1")
     poly_riser(c, lo, hi, xn0, "N0")
@@ -381,12 +415,12 @@ def build3(c, p, data, sel, out):
     outside the rail via bands): N0..N3, t0, t1, u."""
     net = O.Net()
     pins = [*data, *sel, out]
-    hi = H(c, True, pins, net)
+    hi = H(c, True, pins, net, narrow=True)
     S0, S1, S2 = sel
     gap = lambda xe: [round(xe + 0.42, 3), round(xe + 0.96, 3)]      # two risers right of a contact column xe
     # ---- lower half (bent stack: level-0 p 0.555, see pair_b); pairs in the order N1 N0 | N3 N2 so that each gap's
     # two nodes reach its two risers side by side
-    lo = H(c, False, pins, net, bent=True)
+    lo = H(c, False, pins, net, bent=True, narrow=True)
     P, X0 = {}, [0.28]
     P[1] = pair_b(lo, X0[0], data[2], data[3], S0, "S0B", "N1", -1.0)
     rA = gap(P[1]["end"])
@@ -398,36 +432,38 @@ def build3(c, p, data, sel, out):
     P[2] = pair_b(lo, X0[2], data[4], data[5], S0, "S0B", "N2", -1.0)
     xr0 = P[2]["end"]                            # S0 inverter on the last pair's right rail column: rail | S0 | S0B
     xg0, xb0 = round(xr0 + 0.38, 3), round(xr0 + 0.72, 3)
-    inv(lo, xr0, xg0, xb0, S0, "S0B", nw=S0_WN, pw=TG_WP, row="up", diff=False, li=(mc_y(MM)[0], lo.UCUT[1] + 0.08))
+    inv(lo, xr0, xg0, xb0, S0, "S0B", nw=S0_WN, pw=TG_WP, row="up", diff=False, li=(mc_y(lo.MM)[0], lo.UCUT[1] + 0.08))
     lo.diff(xr0, xb0, W, TG_WP)
     lo.r("diff", round(xr0 + 0.055, 3), NB[0], round(xb0 + 0.145, 3), round(NB[0] + S0_WN, 3))
     pin_li(lo, S0, xg0, "up", round(T.M1_X0 + math.floor((xg0 - T.M1_X0) / T.M1_PITCH + 1e-9) * T.M1_PITCH, 3))
-    lo.mc(xg0, MM)
-    lo.m1(P[1]["l"], xg0, MM)                    # S0
-    lo.mc(xb0, PL)
-    lo.m1(P[1]["r"], xb0, PL)                    # S0B
+    lo.mc(xg0, lo.MM)
+    lo.m1(P[1]["l"], xg0, lo.MM)                    # S0
+    lo.mc(xb0, lo.PL)
+    lo.m1(P[1]["r"], xb0, lo.PL)                    # S0B
     # ---- upper half: TGs
     ta = tg(hi, 0.28, S1, "S1B", "N0", "N1", "t0")
-    tc = tg(hi, X0[1], S2, "S2B", "t0", "t1", "u", lvl_s=ML, lvl_sb=NL)
+    tc = tg(hi, X0[1], S2, "S2B", "t0", "t1", "u", lvl_s=hi.ML, lvl_sb=hi.NL)
     tb = tg(hi, round(tc["end"] + 0.56, 3), S1, "S1B", "N2", "N3", "t1")
-    # select inverters: S2B | S2 | shared rail | S1 | S1B
+    # select inverters: S2B | S2 | shared rail | S1 | S1B. S2's gate 0.38 from S2B's column, so that their mcon pads
+    # on the adjacent rows NL and ML are 0.38 apart (m1.2 corner to corner); S1B's column 0.72 from S1's gate, so
+    # that S1's pin reaches the free rows (0.51, 1.87) on the track between them, 0.38 from S1B's pad on PL
     xs2b = round(T.M1_X0 + math.ceil((rB[1] + 0.42 - T.M1_X0) / T.M1_PITCH - 1e-9) * T.M1_PITCH, 3)   # on a track
-    xs2, xr, xs1, xs1b = (round(xs2b + d, 3) for d in (0.34, 0.61, 0.91, 1.25))
+    xs2, xr, xs1, xs1b = (round(xs2b + d, 3) for d in (0.38, 0.72, 1.02, 1.74))
     hi.diff(xs2b, xs1b)
     hi.col(xr, "VGND", "VPWR")
-    inv(hi, xr, xs1, xs1b, S1, "S1B", li=(LCUT[0] - 0.08, mc_y(MM)[1]), diff=False)
+    inv(hi, xr, xs1, xs1b, S1, "S1B", li=(LCUT[0] - 0.08, mc_y(hi.MM)[1]), diff=False)
     inv(hi, xr, xs2, xs2b, S2, "S2B", diff=False)
-    pin_li(hi, S1, xs1, "lo", round(xs2 + 0.34, 3))     # S1 on the track left of its gate, S2 on its own
+    pin_li(hi, S1, xs1, "lo", round(xs1 + 0.34, 3))
     pin_li(hi, S2, xs2, "lo", xs2)
     hi.li(S2, round(xs2 - 0.085, 3), 1.275, round(xs2 + 0.085, 3), 1.955, pin=True)   # access from the upper row
-    hi.mc(xs1, MM)
-    hi.m1(ta["l"], xs1, MM)                      # S1
-    hi.mc(xs1b, PL)
-    hi.m1(ta["r"], xs1b, PL)                     # S1B
-    hi.mc(xs2, ML)
-    hi.m1(tc["l"], xs2, ML)                      # S2
-    hi.mc(xs2b, NL)
-    hi.m1(tc["r"], xs2b, NL)                     # S2B
+    hi.mc(xs1, hi.MM)
+    hi.m1(ta["l"], xs1, hi.MM)                      # S1
+    hi.mc(xs1b, hi.PL)
+    hi.m1(ta["r"], xs1b, hi.PL)                     # S1B
+    hi.mc(xs2, hi.ML)
+    hi.m1(tc["l"], xs2, hi.ML)                      # S2
+    hi.mc(xs2b, hi.NL)
+    hi.m1(tc["r"], xs2b, hi.NL)                     # S2B
     # output inverter: rail | gate (0.325 inside its tall diffusion) | out
     xro = round(xs1b + 0.56, 3)
     xgo, xx = round(xro + 0.33, 3), round(xro + 0.67, 3)
@@ -488,6 +524,7 @@ def build(c, p):
     net, halves = {2: build2, 3: build3}[k](c, p, data, sel, out)
     Wd = c.width
     for h in halves:
+        h.fill_m1()
         h.r("npc", 0, NPC[h.bent][0], Wd, NPC[h.bent][1])
     c.set_psdm((0, PSDM_BOT[halves[0].bent], Wd, round(T.DBL_H - PSDM_BOT[halves[1].bent], 3)))
     for pn in [*data, *sel]:
