@@ -215,13 +215,15 @@ class Cell:
                                 continue
                             if faults(own + reg(path), other) > base:
                                 continue
-                            best = (cost, path)
+                            best = (cost, path, r not in self.pin_rects[n], (x, y))
                 if best is None:
                     break
                 for e in best[1]:
                     self.shapes.setdefault("li1", []).append(e)
                     self.nets.setdefault(n, []).append(e)
                     self.pin_rects[n].append(e)
+                if best[2]:          # grown from li1 that is not a pin shape: a piece of its own, labelled
+                    self.more_labels.append((n, *best[3]))
 
     @staticmethod
     def _paths(r, x, y, h=0.085):

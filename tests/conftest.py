@@ -47,7 +47,7 @@ def pytest_terminal_summary(terminalreporter):
         stage[f.split("/")[-1]] += dur
         if when != "call" and outcome == "passed":
             continue
-        params = re.findall(r"[\[-]([a-z]+_\d+)", rest)
+        params = re.findall(r"[\[-]([a-z][a-z0-9]*_\d+)", rest)
         cell = next((p for p in params if p in names), "(library)")
         prev = grid[cell].get(check)
         grid[cell][check] = "FAIL" if outcome == "failed" or prev == "FAIL" else outcome
@@ -59,6 +59,16 @@ def pytest_terminal_summary(terminalreporter):
         w.write_line(f"{cell:12s} {sum(o == 'passed' for o in res.values()):3d} passed, "
                      f"{len(bad)} failed, {sum(o == 'skipped' for o in res.values())} skipped"
                      + (f"  FAILED: {', '.join(bad)}" if bad else ""))
+    if any(n.startswith("tests/test_kitedges.py::test_cell_beside_every_kit_edge") and w_ == "call"
+           for n, w_, _, _ in _REPORTS):
+        from flopmux.checks import kitedges
+        beside = sorted({n.split("[")[1].rstrip("]") for n, w_, o, _ in _REPORTS if w_ == "call" and o == "passed"
+                         and n.startswith("tests/test_kitedges.py::test_cell_beside_every_kit_edge")})
+        w.section("flopmux summary: kit edges")
+        w.write_line(f"{len(kitedges.kit_core_cells())} kit single-height core cells ({len(kitedges.left_out())} left "
+                     f"out: {', '.join(kitedges.left_out())}), {len(kitedges.edge_types())} edge types, "
+                     f"{len(kitedges.cover())} kit cells hold them all; {len(beside)} library cells clean beside every "
+                     "type on both sides")
     w.section("flopmux summary: time per stage (test file, summed over workers)")
     for f, t in sorted(stage.items(), key=lambda x: -x[1]):
         w.write_line(f"{f:32s} {t:7.1f} s")

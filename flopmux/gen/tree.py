@@ -25,8 +25,11 @@ Layout (double height; half coordinates, the upper half mirrored about the VPWR 
   k = 2  lower: two level-0 pairs | S0 inverter | risers N1, N0; upper: output inverter | TG | S1 inverter (16 sites)
   k = 3  lower (bent stack, level-0 p 0.555: pair_b): pair N1 | risers N1 N0 | pairs N0, N3 | risers N3 N2 | pair
          N2 | S0 inverter; upper: TG a | TG c | TG b | S2 / S1 inverters | output inverter (two fingers; 34 sites)
-  met1 per half: n lane (0.38..0.61), ML (0.815..1.045), MM (1.185..1.415), MV via pads (1.555..1.875), p lane
-  (2.11..2.34).
+  met1 per half (levels WIDE or NARROW, below): n lane NL, ML, MM, MV via pads (1.555..1.875), p lane PL. Every half
+  whose pins need the rows next to its lines draws NARROW: lines 0.14 wide on the track rows 0.51 / 0.85 / 1.19 /
+  2.21 (pads 0.29 x 0.23 at the mcons), so pins reach the rows 1.53 / 1.87 and 0.85 between them; the upper half of
+  k = 2 keeps WIDE. Pins get their second usable crossing from flopmux.layout (Cell._room) where the strips drawn
+  here have one.
   k = 4 was drawn here once (build4, 44 sites, 104 T: too wide for poly rail crossings, failed ss); lut4 and mux16
   are pass-transistor trees drawn by nptree.py (cells/mux16/NOTES.md).
 """

@@ -58,7 +58,15 @@ taps. With aligned columns any cell up to 27.1 um wide fits; every diffusion sta
   the records: it characterises from the netlists.
 - `make test` (pytest, one worker per core): per cell both DRC decks (Magic full, the kit KLayout deck with
   feol/beol/offgrid) between kit taps and in an abutment array that puts every cell beside every other and
-  beside kit cells in upright and flipped rows; per cell the poly-contact implant rules neither deck checks
+  beside kit cells in upright and flipped rows; per cell both decks again beside one representative of every
+  edge type of the kit's single-height core cells (`flopmux/checks/kitedges.py`: the types are derived from the
+  kit's GDS and LEF, 34 today; left and right sides, kit cells also mirrored, upright and flipped rows, kit rows
+  below and above), and the template's edge geometry kept (npc within 0.27 of a side is the template band,
+  device and routing layers keep half their spacing rule from the sides: `template.NPC_EDGE`, `EDGE_KEEP`,
+  drawn by `flopmux/layout.py` for every cell); every signal pin with two usable met1 track crossings counted
+  from the LEF alone (`flopmux/checks/pinroom.py`: an L1M1 via's met1 pad clear of the rails and the met1 OBS;
+  the generator extends pin li1 until it has them); LEF antenna gate and diffusion areas of every pin equal to
+  Magic's extraction of the same GDS (`flopmux/checks/antenna.py`); per cell the poly-contact implant rules neither deck checks
   (`flopmux/checks/implant.py`: licon.9 psdm spacing 0.11, licon.15 npc enclosure 0.1); strict netgen LVS
   against the xschem schematic; extracted simulation against the Verilog model (Icarus) at the three Liberty corners, and for every storage
   cell at all 15 points tt/ss/ff/sf/fs x -40/25/100 C at nominal supply (`tests/test_robustness.py`); LEF pins
@@ -67,7 +75,9 @@ taps. With aligned columns any cell up to 27.1 um wide fits; every diffusion sta
   block); one Liberty arc per cell re-simulated within 10%; XOR against every kit cell; committed `lib/` equal
   to a fresh build; and damaged copies (spacing cuts on li1/poly/diff, a removed contact, psdm onto a poly
   contact, npc cut back, swapped pins, a cut inner node, moved LEF pins, a halved Liberty delay, a swapped
-  block connection) that each check must catch. It ends with a summary per cell and the time of each stage.
+  block connection, an edge npc raised 0.005 past conb_1's notch, shapes 0.005 inside the edge keep-out, a
+  pin cut to one crossing, a met1 OBS 0.005 too near a crossing, antenna areas x2 or 2e-6 off) that each check
+  must catch, beside the same edits just inside the limit that must pass. It ends with a summary per cell and the time of each stage.
 - `make bench` times a from-source build in an empty build folder plus the whole test suite
   (reports/bench.md); `make report-cells` compares every cell with the kit's (reports/cells.md).
   `make report-release1` (`flopmux/release1.py`) measures every storage cell (tcff, tcffr, tgff) and the

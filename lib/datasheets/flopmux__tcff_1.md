@@ -11,8 +11,8 @@ Topologically compressed flip-flop (TCFF), positive edge, 21 transistors of whic
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
 |---|---|---|---|---|
-| D | input | 0.002011 | 0.001977 | 0.002035 |
-| CLK | input | 0.002531 | 0.002470 | 0.002568 |
+| D | input | 0.002012 | 0.001978 | 0.002035 |
+| CLK | input | 0.002531 | 0.002472 | 0.002569 |
 | Q | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
 | VPB, VNB | nwell, pwell | | | |
@@ -28,18 +28,18 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 
 | corner | arc | type | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | CLK -> CLK | min_pulse_width | 0.2037 | 0.4694 | - | - |
-| tt_025C_1v80 | CLK -> D | setup_rising | 0.4509 | 0.4367 | - | - |
+| tt_025C_1v80 | CLK -> CLK | min_pulse_width | 0.2037 | 0.4688 | - | - |
+| tt_025C_1v80 | CLK -> D | setup_rising | 0.4493 | 0.4368 | - | - |
 | tt_025C_1v80 | CLK -> D | hold_rising | -0.3037 | -0.1434 | - | - |
-| tt_025C_1v80 | CLK -> Q | rising_edge non_unate | 0.2265 | 0.2528 | 0.0831 | 0.0433 |
-| ss_100C_1v60 | CLK -> CLK | min_pulse_width | 0.3120 | 0.6919 | - | - |
-| ss_100C_1v60 | CLK -> D | setup_rising | 0.6960 | 0.7173 | - | - |
-| ss_100C_1v60 | CLK -> D | hold_rising | -0.4668 | -0.2095 | - | - |
-| ss_100C_1v60 | CLK -> Q | rising_edge non_unate | 0.3885 | 0.5112 | 0.1244 | 0.0654 |
+| tt_025C_1v80 | CLK -> Q | rising_edge non_unate | 0.2267 | 0.2530 | 0.0833 | 0.0433 |
+| ss_100C_1v60 | CLK -> CLK | min_pulse_width | 0.3114 | 0.6919 | - | - |
+| ss_100C_1v60 | CLK -> D | setup_rising | 0.6959 | 0.7173 | - | - |
+| ss_100C_1v60 | CLK -> D | hold_rising | -0.4652 | -0.2095 | - | - |
+| ss_100C_1v60 | CLK -> Q | rising_edge non_unate | 0.3880 | 0.5118 | 0.1243 | 0.0654 |
 | ff_n40C_1v95 | CLK -> CLK | min_pulse_width | 0.1560 | 0.3665 | - | - |
-| ff_n40C_1v95 | CLK -> D | setup_rising | 0.3306 | 0.3113 | - | - |
+| ff_n40C_1v95 | CLK -> D | setup_rising | 0.3305 | 0.3113 | - | - |
 | ff_n40C_1v95 | CLK -> D | hold_rising | -0.2235 | -0.1118 | - | - |
-| ff_n40C_1v95 | CLK -> Q | rising_edge non_unate | 0.1571 | 0.1791 | 0.0682 | 0.0328 |
+| ff_n40C_1v95 | CLK -> Q | rising_edge non_unate | 0.1571 | 0.1791 | 0.0681 | 0.0327 |
 
 ## Power
 
@@ -47,9 +47,9 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.008967 | !D&!CLK&!Q: 0.00855107, !D&!CLK&Q: 0.00607665, !D&CLK&!Q: 0.00853867, !D&CLK&Q: 0.0076277, D&!CLK&!Q: 0.0124268, D&!CLK&Q: 0.00989639, D&CLK&!Q: 0.00872948, D&CLK&Q: 0.00988594 | CLK(-): -0.00371 / 0.00370; D(-): 0.01836 / 0.02676; Q(CLK): 0.03309 / 0.01711 |
-| ss_100C_1v60 | 0.026784 | !D&!CLK&!Q: 0.0242021, !D&!CLK&Q: 0.0303426, !D&CLK&!Q: 0.0239653, !D&CLK&Q: 0.035872, D&!CLK&!Q: 0.0232234, D&!CLK&Q: 0.0227417, D&CLK&!Q: 0.0313429, D&CLK&Q: 0.0225849 | CLK(-): -0.00290 / 0.00289; D(-): 0.01461 / 0.02142; Q(CLK): 0.02671 / 0.02034 |
-| ff_n40C_1v95 | 0.027271 | !D&!CLK&!Q: 0.0283509, !D&!CLK&Q: 0.0189156, !D&CLK&!Q: 0.0283508, !D&CLK&Q: 0.0196182, D&!CLK&!Q: 0.0376302, D&!CLK&Q: 0.0281913, D&CLK&!Q: 0.0289163, D&CLK&Q: 0.0281906 | CLK(-): -0.00438 / 0.00437; D(-): 0.02155 / 0.03082; Q(CLK): 0.03800 / 0.01928 |
+| tt_025C_1v80 | 0.008967 | !D&!CLK&!Q: 0.00855107, !D&!CLK&Q: 0.0060767, !D&CLK&!Q: 0.00853857, !D&CLK&Q: 0.00762771, D&!CLK&!Q: 0.0124268, D&!CLK&Q: 0.00989638, D&CLK&!Q: 0.00872948, D&CLK&Q: 0.00988555 | CLK(-): -0.00373 / 0.00372; D(-): 0.01836 / 0.02674; Q(CLK): 0.03305 / 0.01708 |
+| ss_100C_1v60 | 0.026784 | !D&!CLK&!Q: 0.0242021, !D&!CLK&Q: 0.0303426, !D&CLK&!Q: 0.0239653, !D&CLK&Q: 0.035872, D&!CLK&!Q: 0.0232234, D&!CLK&Q: 0.0227417, D&CLK&!Q: 0.0313429, D&CLK&Q: 0.0225848 | CLK(-): -0.00291 / 0.00290; D(-): 0.01462 / 0.02141; Q(CLK): 0.02669 / 0.02032 |
+| ff_n40C_1v95 | 0.027271 | !D&!CLK&!Q: 0.0283509, !D&!CLK&Q: 0.0189156, !D&CLK&!Q: 0.0283508, !D&CLK&Q: 0.0196182, D&!CLK&!Q: 0.0376303, D&!CLK&Q: 0.0281913, D&CLK&!Q: 0.0289163, D&CLK&Q: 0.0281906 | CLK(-): -0.00440 / 0.00439; D(-): 0.02157 / 0.03081; Q(CLK): 0.03792 / 0.01923 |
 
 ## Layout
 
