@@ -110,3 +110,24 @@ def test_keep_out_just_past_the_limit(artifacts, tmp_path, layer, gap, flagged):
     bad = _damaged(a.gds, tmp_path / "bad.gds", layer, [(W - gap - 0.17, 1.2, W - gap, 1.37)])
     v = kitedges.keep_violations(bad)
     assert bool([x for x in v if x[0] == layer]) == flagged, v
+
+
+def test_template_cuts_edge_npc(tmp_path):
+    """A cell source that draws a tall npc band out past its sides (as ten cells once did) gets the template band
+    at both edges from flopmux.layout, and keeps its own npc inside."""
+    import importlib.util
+    from flopmux import cells
+    from flopmux.layout import Cell
+    spec = cells.get("inv_2")
+    m = importlib.util.spec_from_file_location("inv_layout", spec.dir / "layout.py")
+    mod = importlib.util.module_from_spec(m)
+    m.loader.exec_module(mod)
+    c = Cell(spec.name, int(spec.params["sites"]), rows=spec.rows)
+    mod.build(c, spec.params)
+    c.rect("npc", -0.1, 0.745, c.width + 0.1, 1.93)
+    c.draw().write_gds(tmp_path / "c.gds")
+    assert kitedges.keep_violations(tmp_path / "c.gds") == []
+    import klayout.db as db
+    npc = db.Region([db.DBox(*r).to_itype(0.001) for r in c.shapes["npc"]])
+    inner = db.DBox(T.NPC_EDGE, 0.745, c.width - T.NPC_EDGE, 1.93).to_itype(0.001)
+    assert (db.Region(inner) - npc).is_empty(), c.shapes["npc"]
