@@ -2,7 +2,9 @@
 
 A cell's layout source (cells/<family>/layout.py) describes islands, gate contacts and pins with
 this small API; the generator draws every shape from flopmux.template and writes GDS with klayout.db.
-Rules it cannot meet (li1 spacing in the gap band, pins without two met1 track hits, a gate contact
+The template decides the cell edges (npc cut to the template band within NPC_EDGE of either side, _edge_npc)
+and gives pins room (li1 extended until each pin has two usable met1 crossings, _room).
+Rules it cannot meet (li1 spacing in the gap band, pins without two usable met1 crossings, a gate contact
 touching a gate of another net) raise LayoutError naming the cell: no half-drawn cell is written.
 """
 from __future__ import annotations
@@ -174,10 +176,11 @@ class Cell:
 
     def _room(self, reach=0.7):
         """Pins with fewer than pinroom.MIN_CROSSINGS usable met1 crossings (flopmux.checks.pinroom's rule, here on
-        the cell's own met1) get li1 extensions (straight or L-shaped, 0.17 wide) from any li1 of their net to more
-        grid points within `reach`, the smallest first; the extensions become pin shapes, where the pin's li1 with the extension adds no li.3 (0.17) spacing or notch against
-        itself or any li1 of another net, and stays template.EDGE_LI inside the cell's sides. A pin that still
-        lacks room is left to the caller."""
+        the cell's own met1) get li1 extensions, straight or L-shaped and 0.17 wide, from any li1 of their net to
+        more grid points within `reach`, the smallest first. An extension is taken only where the net's li1 with it
+        has no li.3 (0.17) spacing or notch fault it did not have, touches no li1 of another net and stays
+        template.EDGE_LI inside the cell's sides; it becomes a pin shape (labelled when it grew from li1 that is no
+        pin shape). A pin that still lacks room is left to the caller."""
         import klayout.db as db
         met1 = self.shapes.get("met1", [])
         h, W = 0.085, self.width
