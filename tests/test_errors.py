@@ -54,6 +54,24 @@ def test_layout_rule_violation_is_refused(tmp_path, monkeypatch):
     assert e.value.step == "layout" and "li1" in str(e.value)
 
 
+@pytest.mark.parametrize("gap,refused", [(0.135, True), (0.14, False)])
+def test_pin_without_room_is_refused(tmp_path, monkeypatch, gap, refused):
+    """met1 over the cell 0.005 too near the via pads of the one free track row leaves no pin room: refused, naming
+    cell, step and pin; at m1.2 (0.14) the pins have room and the cell builds."""
+    d = tmp_path / "cells" / "inv"
+    shutil.copytree(cells.CELLS / "inv", d)
+    (d / "layout.py").write_text((CASES / "errors" / "layout_no_room.py").read_text().replace(
+        "GAP = 0.135", f"GAP = {gap}"))
+    monkeypatch.setattr(cells, "CELLS", tmp_path / "cells")
+    spec = cells.load_family("inv")[0]
+    if not refused:
+        assert cells.make_layout(spec).pins
+        return
+    with pytest.raises(ToolError) as e:
+        cells.make_layout(spec)
+    assert e.value.cell == spec.short and e.value.step == "layout" and "usable met1 track crossings" in str(e.value)
+
+
 def test_failed_views_leave_output_untouched(artifacts, tmp_path, monkeypatch):
     out = tmp_path / "lib"
     out.mkdir()
