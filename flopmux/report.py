@@ -107,8 +107,9 @@ def main(out=cells.ROOT / "reports" / "cells.md"):
         for n, a in enumerate(arcs):
             ka = None
             if a and kd:
-                ka = next((x for x in kd["arcs"] if (x["from"], x["to"]) == D.kit_arc(s, a["from"], a["to"])
-                           and ("cell_rise" in x or "cell_fall" in x)), None)
+                same = [x for x in kd["arcs"] if (x["from"], x["to"]) == D.kit_arc(s, a["from"], a["to"])
+                        and ("cell_rise" in x or "cell_fall" in x)]
+                ka = next((x for x in same if x["sense"] == a["sense"]), same[0] if same else None)
             fmt = lambda v: f"{v[0]:.4f}" if v else "-"
             if s.family in D.KIT_TREE:       # a tree's delay: OpenSTA through the kit tree (kit_tree_delays)
                 ka = None
@@ -127,7 +128,9 @@ def main(out=cells.ROOT / "reports" / "cells.md"):
             head = (f"| {s.name} | {s.params['sites']} | {d['area']:.3f} | {kname or '-'} | "
                     f"{karea:.3f} | {d['area'] / karea:.2f} |" if kd else
                     f"| {s.name} | {s.params['sites']} | {d['area']:.3f} | - | - | - |") if n == 0 else "| | | | | | |"
-            rows.append(f"{head} {a['from'] + '->' + a['to'] if a else '-'} | {rise} | {fall} |")
+            two = a and sum((x["from"], x["to"]) == (a["from"], a["to"]) for x in arcs) > 1     # one group per sense
+            label = (a["from"] + "->" + a["to"] + (f" ({a['sense'].split('_')[0]})" if two else "")) if a else "-"
+            rows.append(f"{head} {label} | {rise} | {fall} |")
     rows += ["", "## Input pin capacitance against the kit's equivalent pin", "",
              "| cell | pin | C pF | kit pin | kit C pF | ratio |", "|---|---|---|---|---|---|"]
     for s in cells.all_specs():

@@ -31,16 +31,21 @@ def _lib_points(r, out, inp, rows):
 
 @pytest.mark.parametrize("cname, inp, rows", CASES)
 def test_library_tables_within_criterion_of_reference(netlists, char_data, cname, inp, rows):
+    """The reference: the same side states as the library's tables (their `side_states`), the worst of them."""
     s = cells.get(cname)
     arc = next(a for a in logic.combinational_arcs(s) if a[1] == inp)
+    sides = [logic.parse_when(w) for w in char_data[CORNER][s.name]["pins"][arc[0]]["timing"][inp]["side_states"]]
+    assert sides and all(logic.evaluate(s.data["function"][arc[0]], {**sd, inp: 1}) for sd in sides)
     ctx = Ctx(s, Path(netlists[cname]), CORNER)
-    jobs = [arc_job(ctx, arc, [(i, j) for j in range(D.N_AXIS)], tag=f"_s{i}_ref") for i in rows]
+    jobs = [arc_job(ctx, (arc[0], inp, sd, arc[3]), [(i, j) for j in range(D.N_AXIS)], tag=f"_n{m}_s{i}_ref")
+            for m, sd in enumerate(sides) for i in rows]
     res = ngspice.run_many([with_settings(j[0], D.REF_TRAN_STEP, D.REF_TRAN_OPTIONS) for j in jobs],
                            [TMP / "fast"] * len(jobs), 2)
     ref = {}
     for (_, parse, *_), r in zip(jobs, res):
-        ref.update({pt: {k: v for k, v in p.items() if pt == D.CAP_POINT or not k.endswith("capacitance")}
-                    for pt, p in parse(r).items()})
+        for pt, p in parse(r).items():
+            p = {k: v for k, v in p.items() if pt == D.CAP_POINT or not k.endswith("capacitance")}
+            ref[pt] = {k: max(v, ref.get(pt, {}).get(k, v)) for k, v in p.items()}
     lib = _lib_points(char_data[CORNER][s.name], arc[0], inp, rows)
     assert set(ref) == set(lib) and all(set(ref[p]) == set(lib[p]) for p in ref)
     bad = step_violations(ref, lib)

@@ -150,8 +150,10 @@ def test_characterisation_shape(char_data):
             r = lib[s.name]
             assert r["area"] == pytest.approx(s.params["sites"] * 0.46 * 2.72 * s.rows)
             assert r["cell_leakage_power"] >= 0
-            for out, inp, _, sense in logic.combinational_arcs(s):
-                t = r["pins"][out]["timing"][inp]
+            cases = logic.arc_cases(s)
+            for out, inp, sense, _ in cases:
+                both = sum(c[:2] == (out, inp) for c in cases) > 1       # a non-unate arc: a group per sense
+                t = r["pins"][out]["timing"][f"{inp}:{sense}" if both else inp]
                 assert t["index_1"] == pytest.approx(D.slew_axis())
                 assert t["index_2"][0] == D.LOAD_MIN
                 assert t["index_2"][-1] == pytest.approx(D.max_capacitance(s, out, corner))

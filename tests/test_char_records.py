@@ -1,8 +1,8 @@
 """The committed characterisation records (lib/char, flopmux/characterize/records.py) stand for a full
-characterisation: each record's keys equal the keys of the cell's current netlist, spec and code, and a sample of
-every cell's decks re-simulated now gives the recorded numbers. The sample (one bench group per cell, at one
-corner) is drawn with a seed from the commit being tested (FLOPMUX_RECORD_SEED overrides it), so successive
-commits check different decks."""
+characterisation: each record's keys equal the keys of the cell's current netlist, spec and code, its numbers
+match the digest `make` wrote beside them, and a sample of every cell's decks re-simulated now gives the
+recorded numbers. The sample (one bench group per cell, at one corner) is drawn with a seed from the commit
+being tested (FLOPMUX_RECORD_SEED overrides it), so successive commits check different decks."""
 import hashlib
 import os
 import subprocess
@@ -93,6 +93,37 @@ def test_mismatch_detects_a_changed_number():
     same = {"pins": {"X": {"timing": {"A": {"cell_rise": [[0.1, 0.2], [0.3, 0.4]]}}}}}
     moved = {"pins": {"X": {"timing": {"A": {"cell_rise": [[0.1, 0.2], [0.3, 0.41]]}}}}}
     assert mismatches(same, rec) == [] and mismatches(moved, rec) and mismatches({"pins": {"Y": 1.0}}, rec)
+
+
+def test_every_record_matches_its_digest():
+    edited = {s.name: records.edited(s) for s in cells.all_specs()}
+    assert not any(edited.values()), f"lib/char records edited after `make` wrote them: {edited}"
+
+
+def test_an_edited_record_is_refused(netlists, tmp_path, monkeypatch):
+    """A value changed by 1e-6 (with the key kept) fails the digest, and the lookup that `make test` takes the
+    data from refuses it with the cell's name, so lib/ cannot be regenerated from it (run_all, which write_views
+    calls, stops); the record as written passes."""
+    import json
+    from flopmux import characterize
+    from flopmux.tools import ToolError
+    s = cells.get("inv_1")
+    d = json.loads(records.path(s).read_text())
+    monkeypatch.setattr(records, "DIR", tmp_path)
+    records.path(s).write_text(json.dumps(d))
+    corner = LIB_CORNERS[0]
+    key = d["corners"][corner]["key"]
+    assert records.edited(s) == [] and records.lookup(s, corner, key) == d["corners"][corner]["data"]
+    t = d["corners"][corner]["data"]["pins"]["Y"]["timing"]["A"]
+    t["cell_rise"][3][3] += 1e-6
+    records.path(s).write_text(json.dumps(d))
+    assert records.edited(s) == [corner]
+    with pytest.raises(ToolError, match=r"\[inv_1\] char-records: .*do not match their digest"):
+        records.lookup(s, corner, key)
+    monkeypatch.setattr(characterize, "CACHE", tmp_path / "cache")          # nothing cached: the record is read
+    assert records.enabled() and characterize.keys([s], [corner], netlists)[(corner, "inv_1")] == key
+    with pytest.raises(ToolError, match=r"\[inv_1\] char-records"):
+        characterize.run_all([s], [corner], jobs=1, workdir=tmp_path / "char", netlists=netlists)
 
 
 @pytest.mark.parametrize("short", [s.short for s in cells.all_specs()])

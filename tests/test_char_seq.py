@@ -103,7 +103,8 @@ def test_shape_and_physics(kit_data):
 
 def test_constraints_plausible(kit_data):
     """Setup + hold (the sampling window) is positive at every point; recovery + removal too; pulse widths are
-    at least the full-swing ramp and shorter than 1 ns at the fastest clock."""
+    measured limits (definitions.MPW_*: a pulse may be narrower than its ramps, so the ramp is no floor): positive
+    and below the full-swing ramp plus 0.5 ns."""
     for name, r in kit_data.items():
         for pin, p in r["pins"].items():
             cons = p.get("constraints", {})
@@ -121,7 +122,7 @@ def test_constraints_plausible(kit_data):
                 t = cons["min_pulse_width"]
                 for k in ("rise_constraint", "fall_constraint"):
                     for s, w in zip(t["index_1"], t.get(k, [])):
-                        assert w >= D.ramp(s) - 1e-9 and (s > 0.1 or w < 1.0), (name, pin, k, s, w)
+                        assert 0 < w < D.ramp(s) + 0.5, (name, pin, k, s, w)
     d = kit_data["sky130_fd_sc_hd__dfrtp_1"]["pins"]
     assert {t["timing_type"] for t in d["D"]["constraints"].values()} == {"setup_rising", "hold_rising"}
     assert {t["timing_type"] for t in d["RESET_B"]["constraints"].values()} == {"recovery_rising", "removal_rising",

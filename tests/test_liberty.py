@@ -73,7 +73,8 @@ def test_values_as_characterised(char_data, corner, tmp_path):
             for key, t in p.get("timing", {}).items():
                 rel = t.get("related_pin", key)
                 tg = next(x for x in g.get_groups("timing")
-                          if _s(x["related_pin"]) == rel and _s(x["timing_type"]) == t["timing_type"])
+                          if _s(x["related_pin"]) == rel and _s(x["timing_type"]) == t["timing_type"]
+                          and _s(x["timing_sense"]) == t["timing_sense"])
                 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     if not isinstance(t.get(k), list):          # one-sided (clear) / scalar (disable) arcs
                         assert isinstance(t.get(k), (float, type(None))), (name, key, k)

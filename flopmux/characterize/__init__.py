@@ -30,10 +30,15 @@ def plan(spec, netlist, corner_name):
     return [jc for b in benches_for(spec) for jc in BENCHES[b](ctx)]
 
 
+WORST = ("rise_capacitance", "fall_capacitance")     # a pin's capacitance: the largest any bench measured
+
+
 def _merge(a, b):
     for k, v in b.items():
         if isinstance(v, dict) and isinstance(a.get(k), dict):
             _merge(a[k], v)
+        elif k in WORST and isinstance(a.get(k), float):
+            a[k] = max(a[k], v)
         else:
             a[k] = v
     return a
@@ -101,12 +106,16 @@ def characterize(spec, netlist, corner_name, workdir, jobs=None):
                     workdir, jobs)[(corner_name, spec.short)]
 
 
+# modules of this package that read or check results but do not decide them
+NOT_HASHED = ("records.py", "resim.py")
+
+
 def _code_hash():
     """Everything that decides a characterisation result besides the netlist and the spec."""
     h = hashlib.sha256()
     here = Path(__file__).resolve().parent
-    for p in sorted(list(here.glob("*.py")) + [here.parent / "ngspice.py", here.parent / "names.py",
-                                                here.parent / "views" / "verilog.py"]):
+    for p in sorted([p for p in here.glob("*.py") if p.name not in NOT_HASHED] +
+                    [here.parent / "ngspice.py", here.parent / "names.py", here.parent / "views" / "verilog.py"]):
         h.update(p.name.encode() + p.read_bytes())
     h.update(str(ngspice.MODELS if hasattr(ngspice, "MODELS") else "").encode())
     return h.hexdigest()

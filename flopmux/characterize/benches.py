@@ -114,22 +114,18 @@ def tie_dc(ctx: Ctx):
 
 
 # ---------------------------------------------------------------- combinational arcs
-def arc_job(ctx: Ctx, arc, points, tag="", follows=None):
-    """One deck holding an instance per (slew index, load index) in `points`, each driven by its own ramp
-    (input rises at t1, falls at t2) with its own VPWR source. Returns (Job, parse) where parse(results)
-    gives {(i, j): {cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power,
-    rise_capacitance, fall_capacitance}} in ns / pJ / pF. `follows`: whether the output moves with the input
-    (default: from the output's function; given for a stored output, e.g. a latch's data arc)."""
-    out, inp, side, sense = arc
+def _arc_deck(ctx: Ctx, out, inp, entries, tag):
+    """One deck holding an instance per entry (slew index i, load index j, side state), each driven by its own
+    ramp (input rises at t1, falls at t2) with its own VPWR source; the output follows or inverts the input as
+    the function gives for that side state. Returns (Job, parse, slews, loads); parse(results) gives, per
+    entry, {cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power, rise_capacitance,
+    fall_capacitance} in ns / pJ / pF."""
     v, spec = ctx.vdd, ctx.spec
     slews, loads = D.slew_axis(), D.load_axis(D.max_capacitance(spec, out, ctx.corner_name))
-    if follows is None:
-        f = spec.data["function"][out]
-        follows = logic.evaluate(f, {**side, inp: 1}) > logic.evaluate(f, {**side, inp: 0})
-    W = D.EDGE_SETTLE[ctx.corner.process] + max(D.ramp(slews[i]) for i, _ in points)
+    W = D.EDGE_SETTLE[ctx.corner.process] + max(D.ramp(slews[i]) for i, _, _, _ in entries)
     t1, t2 = D.EDGE_START, D.EDGE_START + W
     body, ctl, expect = "", f"tran {D.ARC_TRAN_STEP} {t2 + W:g}n\n", []
-    for k, (i, j) in enumerate(points):
+    for k, (i, j, side, follows) in enumerate(entries):
         nets, r = ctx.nets(k), D.ramp(slews[i])
         body += f"vp{k} vp{k} 0 {v}\n"
         body += f"vin{k} {nets[inp]} 0 pwl(0 0 {t1:g}n 0 {t1 + r:.6g}n {v} {t2:g}n {v} {t2 + r:.6g}n 0)\n"
@@ -150,50 +146,168 @@ def arc_job(ctx: Ctx, arc, points, tag="", follows=None):
     deck = ctx.header(D.ARC_TRAN_OPTIONS) + body + f".control\n{ctl}.endc\n"
 
     def parse(res):
-        pts = {}
-        for k, (i, j) in enumerate(points):
+        pts = []
+        for k, (i, j, side, follows) in enumerate(entries):
             p = {}
             for e, din in (("r", "rise"), ("f", "fall")):
                 dout = din if follows else {"rise": "fall", "fall": "rise"}[din]
                 m = f"m{k}{e}"
                 settled = res[f"{m}s"] if dout == "rise" else v - res[f"{m}s"]
                 if abs(settled - v) > D.SETTLE_TOL * v:
-                    raise ToolError(spec.short, "comb_timing", f"{ctx.corner_name} {inp}->{out} point {(i, j)}: "
-                                    f"output not settled within the {W} ns window ({res[f'{m}s']:.3f} V)")
+                    raise ToolError(spec.short, "comb_timing", f"{ctx.corner_name} {inp}->{out} point {(i, j)} "
+                                    f"side {logic.when(side)}: output not settled within the {W} ns window "
+                                    f"({res[f'{m}s']:.3f} V)")
                 p[f"cell_{dout}"] = res[f"{m}d"] * 1e9
                 p[f"{dout}_transition"] = res[f"{m}t"] * 1e9
                 p[f"{dout}_power"] = -res[f"{m}e"] * v * 1e12 - 0.5 * loads[j] * v * v
                 p[f"{din}_capacitance"] = (-1 if din == "rise" else 1) * res[f"{m}q"] * 1e12 / v
-            pts[(i, j)] = p
+            pts.append(p)
         return pts
     job = ctx.job(f"arc_{inp}_{out}{tag}", deck, f"comb_timing {inp}->{out}", expect)
-    return job, parse, slews, loads, sense
+    return job, parse, slews, loads
+
+
+def _follows(spec, out, inp, side):
+    f = spec.data["function"][out]
+    return logic.evaluate(f, {**side, inp: 1}) > logic.evaluate(f, {**side, inp: 0})
+
+
+def arc_job(ctx: Ctx, arc, points, tag="", follows=None):
+    """_arc_deck for one side state: arc (out, inp, side, sense), points [(i, j)]. Returns (Job, parse, slews,
+    loads, sense) with parse(results) -> {(i, j): values}. `follows`: whether the output moves with the input
+    (default: from the output's function; given for a stored output, e.g. a latch's data arc)."""
+    out, inp, side, sense = arc
+    if follows is None:
+        follows = _follows(ctx.spec, out, inp, side)
+    job, parse, slews, loads = _arc_deck(ctx, out, inp, [(i, j, side, follows) for i, j in points], tag)
+    return job, lambda res: dict(zip(points, parse(res))), slews, loads, sense
+
+
+TABLE_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+CAP_KEYS = ("rise_capacitance", "fall_capacitance")
+
+
+def _worst(dicts, keys):
+    """Key-wise max over `dicts` (definitions: the worst case where Liberty keeps one number)."""
+    return {k: max(d[k] for d in dicts) for k in keys}
+
+
+def case_screen(ctx: Ctx, case, tag=""):
+    """Screening decks of an arc case (out, inp, sense, sides): every side state at every D.SCREEN_POINTS point,
+    D.SCREEN_DECK instances a deck. Returns (jobs, parse) with parse([results]) -> [[values per point] per side]."""
+    out, inp, sense, sides = case
+    entries = [(i, j, s, sense == "positive_unate") for s in sides for i, j in D.SCREEN_POINTS]
+    chunks = [entries[n:n + D.SCREEN_DECK] for n in range(0, len(entries), D.SCREEN_DECK)]
+    decks = [_arc_deck(ctx, out, inp, c, f"{tag}_scr{n}") for n, c in enumerate(chunks)]
+
+    def parse(results):
+        flat = [p for (_, pa, *_), r in zip(decks, results) for p in pa(r)]
+        n = len(D.SCREEN_POINTS)
+        return [flat[m * n:(m + 1) * n] for m in range(len(sides))]
+    return [d[0] for d in decks], parse
+
+
+def screen_choice(screened):
+    """Indices of the side states to characterise in full: a smallest greedy cover such that, at every
+    screening point and in every table, one of them is within D.SCREEN_TOL of the largest value screened."""
+    n_pts = len(screened[0])
+    need = {(q, k): max(s[q][k] for s in screened) for q in range(n_pts) for k in TABLE_KEYS}
+    ok = lambda m, q, k: screened[m][q][k] >= need[(q, k)] - max(D.SCREEN_TOL[0] * abs(need[(q, k)]),
+                                                                  D.SCREEN_TOL[1 if "power" not in k else 2])
+    left, chosen = set(need), []
+    while left:
+        m = max(range(len(screened)), key=lambda m: (sum(ok(m, q, k) for q, k in left), -m))
+        chosen.append(m)
+        left = {(q, k) for q, k in left if not ok(m, q, k)}
+    return sorted(chosen)
+
+
+def _case_rows(ctx, case, m, tag):
+    out, inp, sense, sides = case
+    return [_arc_deck(ctx, out, inp, [(i, j, sides[m], sense == "positive_unate") for j in range(D.N_AXIS)],
+                      f"{tag}_n{m}_s{i}") for i in range(D.N_AXIS)]
+
+
+def _case_jobs(ctx: Ctx, case):
+    """(jobs, finish) of one arc case: finish(results) -> {"pts": {(i, j): worst values}, "cap": worst
+    capacitances, "sides": [when of the states with full tables], "screened": number of states screened}.
+    Up to D.ARC_FULL_STATES side states: full tables of each (plain decks, run in parallel). More: an
+    Adaptive that screens all of them (case_screen) and then simulates full tables of the worst (screen_choice)."""
+    out, inp, sense, sides = case
+    tag = f"_{sense[:3]}"
+    n = D.N_AXIS
+
+    def combine(states_pts):
+        pts = {(i, j): _worst([sp[(i, j)] for sp in states_pts], TABLE_KEYS) for i in range(n) for j in range(n)}
+        return pts
+
+    def row_pts(rows, results):
+        return {(i, j): p for i, ((_, pa, *_), r) in enumerate(zip(rows, results)) for j, p in enumerate(pa(r))}
+
+    if len(sides) <= D.ARC_FULL_STATES:
+        rows = [_case_rows(ctx, case, m, tag) for m in range(len(sides))]
+        jobs = [r[0] for rs in rows for r in rs]
+
+        def finish(results):
+            per = [row_pts(rs, results[m * n:(m + 1) * n]) for m, rs in enumerate(rows)]
+            caps = [sp[D.CAP_POINT] for sp in per]
+            return {"pts": combine(per), "cap": _worst(caps, CAP_KEYS), "sides": [logic.when(s) for s in sides],
+                    "screened": len(sides)}
+        return jobs, finish
+
+    scr_jobs, scr_parse = case_screen(ctx, case, tag)
+
+    def run(sim):
+        screened = scr_parse([sim(j) for j in scr_jobs])
+        chosen = screen_choice(screened)
+        per = []
+        for m in chosen:
+            rows = _case_rows(ctx, case, m, tag)
+            per.append(row_pts(rows, [sim(r[0]) for r in rows]))
+        q = D.SCREEN_POINTS.index(D.CAP_POINT)
+        caps = [s[q] for s in screened] + [sp[D.CAP_POINT] for sp in per]
+        return {"pts": combine(per), "cap": _worst(caps, CAP_KEYS), "sides": [logic.when(sides[m]) for m in chosen],
+                "screened": len(sides)}
+    cost = len(scr_jobs) * D.SCREEN_DECK + 2 * n * n
+    job = ngspice.Adaptive(f"{ctx.corner_name}__{ctx.spec.short}__arc_{inp}_{out}{tag}", ctx.spec.short,
+                           f"comb_timing {inp}->{out}", run, cost=cost)
+    return [job], lambda results: results[0]
 
 
 @bench("comb_timing")
 def comb_timing(ctx: Ctx):
-    """Per arc: one deck per slew row (7 loads each) -- decks stay small and run in parallel."""
-    for arc in logic.combinational_arcs(ctx.spec):
-        out, inp, _, sense = arc
-        rows = [arc_job(ctx, arc, [(i, j) for j in range(D.N_AXIS)], tag=f"_s{i}") for i in range(D.N_AXIS)]
-        slews, loads = rows[0][2], rows[0][3]
+    """Per arc (out, inp): its cases (logic.arc_cases: one per sense, each over its side states), tables the
+    worst over the side states (definitions.py). One sense: one timing group keyed by the input; both senses
+    (a non-unate arc): a positive_unate and a negative_unate group, as the kit writes its mux select arcs.
+    Internal power (one group per related pin) and the input's capacitance: the worst over both senses."""
+    by_arc = {}
+    for case in logic.arc_cases(ctx.spec):
+        by_arc.setdefault(case[:2], []).append(case)
+    for (out, inp), cases in by_arc.items():
+        parts = [_case_jobs(ctx, c) for c in cases]
+        jobs = [j for js, _ in parts for j in js]
 
-        def collect(results, rows=rows, out=out, inp=inp, slews=slews, loads=loads, sense=sense):
-            pts = {}
-            for (_, parse, *_), res in zip(rows, results):
-                pts.update(parse(res))
-            tab = lambda key: [[pts[(i, j)][key] for j in range(D.N_AXIS)] for i in range(D.N_AXIS)]
+        def collect(results, parts=parts, cases=cases, out=out, inp=inp):
+            done, at = [], 0
+            for (js, finish) in parts:
+                done.append(finish(results[at:at + len(js)]))
+                at += len(js)
+            slews, loads = D.slew_axis(), D.load_axis(D.max_capacitance(ctx.spec, out, ctx.corner_name))
             ax = {"index_1": slews, "index_2": loads}
-            cap = pts[D.CAP_POINT]
-            return {"pins": {
-                inp: {"rise_capacitance": cap["rise_capacitance"], "fall_capacitance": cap["fall_capacitance"]},
-                out: {"max_capacitance": loads[-1],
-                      "timing": {inp: {"timing_sense": sense, "timing_type": "combinational", **ax,
-                                       **{t: tab(t) for t in ("cell_rise", "cell_fall",
-                                                              "rise_transition", "fall_transition")}}},
-                      "internal_power": {inp: {**ax, "rise_power": tab("rise_power"),
-                                               "fall_power": tab("fall_power")}}}}}
-        yield [r[0] for r in rows], collect
+            tab = lambda pts, key: [[pts[(i, j)][key] for j in range(D.N_AXIS)] for i in range(D.N_AXIS)]
+            timing = {}
+            for (_, _, sense, _), d in zip(cases, done):
+                key = inp if len(cases) == 1 else f"{inp}:{sense}"
+                timing[key] = {"related_pin": inp, "timing_sense": sense, "timing_type": "combinational", **ax,
+                               **{t: tab(d["pts"], t) for t in TABLE_KEYS[:4]},
+                               "side_states": d["sides"], "screened_states": d["screened"]}
+            worst = {pt: _worst([d["pts"][pt] for d in done], TABLE_KEYS) for pt in done[0]["pts"]}
+            cap = _worst([d["cap"] for d in done], CAP_KEYS)
+            return {"pins": {inp: dict(cap),
+                             out: {"max_capacitance": loads[-1], "timing": timing,
+                                   "internal_power": {inp: {**ax, "rise_power": tab(worst, "rise_power"),
+                                                            "fall_power": tab(worst, "fall_power")}}}}}
+        yield jobs, collect
 
 
 from . import sequential  # noqa: E402,F401  (registers the stored-cell and three-state benches)

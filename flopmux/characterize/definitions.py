@@ -52,6 +52,24 @@ def ramp(slew):
 # at this (slew index, load index) point of the timing deck (Miller charge included)
 CAP_POINT = (3, 0)
 
+# The worst case wherever Liberty keeps one number. A combinational arc is characterised in every side state of
+# its candidate set (logic.arc_side_states: the other inputs' states in which the output follows, or inverts, the
+# input) and each table point stores the largest value over those states (delays, transitions, internal power),
+# the input pin the largest capacitance over every state and arc it sees. A non-unate arc (a binary mux's select)
+# is written as two timing groups, positive_unate (output follows the input) and negative_unate (inverts it),
+# as the kit writes its mux2 / mux4 select arcs: each is the worst over its own side states, so no edge pairing
+# is lost and STA picks the sense it needs; no `when` conditions, since a fabric's selects come from
+# configuration bits the timing run does not know. An arc with at most ARC_FULL_STATES side states gets full
+# tables in every state; one with more is screened: every state at the SCREEN_POINTS (table corners, centre and
+# CAP_POINT; SCREEN_DECK instances per deck), then full tables for the states that are the largest in any table
+# at any screening point (up to SCREEN_TOL: relative, and absolute in ns / pJ: a smallest set of states such that
+# one of them is within it of the largest screened value everywhere), and the Liberty table is the point-wise max
+# over those full tables.
+ARC_FULL_STATES = 2
+SCREEN_TOL = (0.01, 0.001, 0.0002)
+SCREEN_POINTS = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3), CAP_POINT)
+SCREEN_DECK = 12
+
 # per-edge simulation window (ns): input ramp + EDGE_SETTLE; the output must be within SETTLE_TOL*VDD of its
 # rail at the window's end or the bench raises (window too short)
 EDGE_SETTLE = {"tt": 8.0, "ss": 12.0, "ff": 10.0, "sf": 10.0, "fs": 10.0}   # ff_n40C: hvt pull-ups are slow cold
@@ -282,3 +300,34 @@ def transition_limited_load(timings):
             cap = float(f"{cap:.6f}")
             best = cap if best is None else min(best, cap)
     return best
+
+
+# ---------------------------------------------------------------- stored cells: worst-case definitions
+# Where Liberty keeps one number for a pin or a pulse, it stores the worst case over the states and data values
+# the cell can be in (the file says min_pulse_width_mode max):
+# - pin capacitance and input internal power (sequential.seq_pins): the largest over the quiet states, rise and
+#   fall capacitance (at CAP_POINT's slew) and the power at each slew each on its own; a latch's data pin also
+#   sees the transparent state, measured on the data -> Q arc (sequential.clk_to_q, at CAP_POINT), and the
+#   larger of the two is the pin's.
+# - min_pulse_width (sequential.constraint_probes / min_pulse): per pulse (clock high and low for a ff, the open
+#   level for a latch, the clear / preset active level) and slew the largest over both data values, each with
+#   the cell holding the opposite value before the pulse (clear / preset: q the opposite of the forced value),
+#   so that the pulse must write the new value.
+# Pulse stimulus (sequential.Wave.pulse): width w 50 % to 50 %, each edge at the table slew's slope (20-80 %
+# time = slew, 0-100 % ramp r = ramp(slew)); for w < r the ramps meet and the pulse is a truncated triangle of
+# peak min(VDD, VDD/2 + VDD w / (2 r)) away from the rest level (w <= 0: no pulse). The pulse passes under
+# the Probe definition above: the new value stored, the delay from the capturing / forcing edge (50 %) within
+# SETUP_HOLD_PUSHOUT of the relaxed pulse's (width r + MPW_RELAXED_ABOVE_RAMP); a pulse that never switches
+# the cell leaves q as it was and fails. Bisection (BISECT_*) over [MPW_WIDTH_LO, r + MPW_SPAN_ABOVE_RAMP]
+# (widened as any Probe's), the width not floored at r: the table holds the measured limit at every slew, > 0
+# since a width <= 0 never passes. A cell that switches below VDD/2 may pass at any width that crosses 50 %
+# with a slow ramp (cfglat_1 writing 0 at ff_n40C_1v95, slew 1.5 ns: 0.001 ns); the table then holds the
+# other data value's limit.
+MPW_WIDTH_LO = 0.005
+MPW_SPAN_ABOVE_RAMP = 1.5
+MPW_RELAXED_ABOVE_RAMP = 2.0
+# clock -> Q (sequential._edge_arc_job, kind 'edge'): D changes (50 %) at least this long before every measured
+# clock / enable edge (50 %), or the corner's EDGE_SETTLE where that is longer, so the delay is the settled one:
+# at least twice the largest setup of any storage cell at any corner (the TCFF cells need up to 2.3 ns at
+# ss -40 C; at ss_100C_1v60 D changing 0.6 ns before CLK pushed tcff_1's CLK->Q fall from 0.372 to 0.502 ns)
+CLK_Q_DATA_LEAD = 5.0

@@ -121,6 +121,11 @@ def when(state):
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
+def parse_when(text):
+    """{pin: 0/1} of a `when` string written by when()."""
+    return {t.lstrip("!"): int(not t.startswith("!")) for t in text.split("&")} if text else {}
+
+
 # ------------------------------------------------------------------ one-hot selects
 def onehot(spec):
     """Select pins of a one-hot cell (cell.yaml `onehot: [S0, S1, ...]`, each an input). Legal codes: at most one
@@ -279,6 +284,86 @@ def combinational_arcs(spec):
                 sense = "positive_unate" if pos else "negative_unate" if neg else "non_unate"
                 arcs.append((out, inp, side, sense))
     return arcs
+
+
+SENSES = ("positive_unate", "negative_unate")
+
+
+def arc_cases(spec):
+    """[(out, inp, sense, [side states])]: the combinational arcs of `combinational_arcs` split by the sense in
+    which the output follows the input (a non-unate arc gives a positive_unate and a negative_unate case, the
+    kit's way of writing its mux select arcs), each with every side state of `arc_side_states` that gives it.
+    The characterisation stores, per case, the worst over these states (definitions.py)."""
+    out = []
+    for o, inp, _, _ in combinational_arcs(spec):
+        st = arc_side_states(spec, o, inp)
+        out += [(o, inp, sense, st[sense]) for sense in SENSES if st[sense]]
+    return out
+
+
+def arc_side_states(spec, out, inp):
+    """{sense: [side states]} of arc inp -> out: the complete input states (inp left out; a three-state
+    output's enable at its driving level, an inout input's own driver released) in which the output follows
+    (positive_unate) or inverts (negative_unate) `inp`, over the candidate set of `_arc_candidates`; legal
+    states only."""
+    tri = tristate(spec)
+    expr = spec.data["function"][out]
+    en = {tri[out][0]: tri[out][1]} if out in tri else {}
+    own = {tri[inp][0]: 1 - tri[inp][1]} if inp in tri else {}
+    res = {s: [] for s in SENSES}
+    seen = set()
+    for s in _arc_candidates(spec, expr, inp):
+        side = {**s, **en, **own}
+        key = tuple(sorted(side.items()))
+        if key in seen:
+            continue
+        seen.add(key)
+        lo, hi = evaluate(expr, {**side, inp: 0}), evaluate(expr, {**side, inp: 1})
+        if lo == hi:
+            continue
+        full = lambda v: {**{p: 0 for p in inputs(spec) if p not in side and p != inp}, **side, inp: v}
+        if spec.data.get("illegal") and not (legal(spec, full(0)) and legal(spec, full(1))):
+            continue
+        res["positive_unate" if hi > lo else "negative_unate"].append(side)
+    return res
+
+
+def _arc_candidates(spec, expr, inp):
+    """Side states over the function's other support pins tried for arc `inp`:
+    - binary-select cells (`select`): a data input with its own code selected and the other data all 0 / all
+      1; a select S_j with every code of the other selects, the selected pair in both orders (the output
+      following or inverting S_j) and the data of the pairs not selected all 0, all 1, ordered as the selected
+      pair, or the other way round;
+    - one-hot cells (`onehot`): the arc's own term enabled (its select or its data high), the other selects
+      low (the only legal codes), the other data all 0 / all 1;
+    - other cells: every state."""
+    others = [p for p in support(expr) if p != inp]
+    if binsel(spec):
+        sel, data = binsel(spec)
+        if inp in data:
+            c = data.index(inp)
+            return [{**_code(sel, c), **{p: v for p in data if p != inp}} for v in (0, 1)]
+        j = sel.index(inp)
+        rest = [p for p in sel if p != inp]
+        out = []
+        for c in range(2 ** len(rest)):
+            code = {p: (c >> n) & 1 for n, p in enumerate(rest)}
+            full = sum(code[p] << sel.index(p) for p in rest)
+            pair = {full, full | (1 << j)}
+            for inv in (0, 1):                         # inv 0: data[i] = bit j of i on the pair (X follows S_j)
+                pj = {p: ((i >> j) & 1) ^ inv for i, p in enumerate(data)}
+                for un in ("same", "other", 0, 1):
+                    d = {p: (pj[p] if un == "same" else 1 - pj[p] if un == "other" else un) if i not in pair
+                         else pj[p] for i, p in enumerate(data)}
+                    out.append({**code, **d})
+        return out
+    sel = onehot(spec)
+    if sel:
+        data = [p for p in others if p not in sel]
+        partner = _partners(spec)
+        mate = partner[inp] if inp in sel else next(s for s, d in partner.items() if d == inp)
+        return [{**{p: 0 for p in sel if p != inp}, **{p: v for p in data}, mate: 1} for v in (0, 1)]
+    return states(others)
 
 
 # ------------------------------------------------------------------ stored state and three-state outputs

@@ -5,10 +5,12 @@ spec, corner, characterisation code; characterize._key) and the cell dict the Li
 set by tests/conftest.py) rebuilds and re-extracts every cell, and takes a cell's data from its record only when
 the key computed now equals the recorded one, i.e. the same netlist bytes, spec and code; any other cell is
 characterised in full. The records are then checked two ways (tests/test_char_records.py): every record's key
-equals the key of the current source, and re-simulation of a sample of each cell's decks (one bench group per
-cell at a corner chosen by a seed, different on every commit) gives the recorded numbers. Without that switch
-(`make`) records are never read."""
+equals the key of the current source, the recorded numbers match the digest `make` wrote beside them (a record
+edited by hand, even with lib/ regenerated from it, fails: the lookup refuses it), and re-simulation of a sample
+of each cell's decks (one bench group per cell at a corner chosen by a seed, different on every commit)
+gives the recorded numbers. Without that switch (`make`) records are never read."""
 from __future__ import annotations
+import hashlib
 import json
 import os
 from pathlib import Path
@@ -38,10 +40,27 @@ def load(spec):
         raise ToolError(spec.short, "char-records", f"{p}: not a characterisation record ({e})")
 
 
+def digest(key, data):
+    """sha256 of the cache key and the recorded numbers (canonical JSON): written by `make` beside the data."""
+    return hashlib.sha256((key + json.dumps(data, sort_keys=True)).encode()).hexdigest()
+
+
+def edited(spec):
+    """Corners of `spec`'s record whose data do not match their digest (values changed after `make` wrote them)."""
+    return sorted(c for c, r in load(spec).items() if r.get("digest") != digest(r.get("key", ""), r.get("data")))
+
+
 def lookup(spec, corner, key):
-    """The recorded cell dict of `spec` at `corner` when its key equals `key`, else None."""
+    """The recorded cell dict of `spec` at `corner` when its key equals `key`, else None. A record whose numbers
+    do not match their digest is an error naming the cell: it was edited, not written by `make`."""
     r = load(spec).get(corner)
-    return r["data"] if r and r.get("key") == key else None
+    if not r or r.get("key") != key:
+        return None
+    if r.get("digest") != digest(key, r["data"]):
+        from ..tools import ToolError
+        raise ToolError(spec.short, "char-records", f"{path(spec)}: {corner}: the recorded numbers do not match "
+                        "their digest (edited by hand?): run `make` to characterise the cell again")
+    return r["data"]
 
 
 def write(specs, keys, data, outdir: Path):
@@ -49,6 +68,7 @@ def write(specs, keys, data, outdir: Path):
     d = Path(outdir) / "char"
     d.mkdir(parents=True, exist_ok=True)
     for s in specs:
-        corners = {c: {"key": keys[(c, s.short)], "data": data[c][s.name]} for c in data}
+        corners = {c: {"key": keys[(c, s.short)], "data": data[c][s.name],
+                       "digest": digest(keys[(c, s.short)], data[c][s.name])} for c in data}
         (d / f"{s.name}.json").write_text(json.dumps({"generated": HEADER, "cell": s.name, "corners": corners},
                                                      sort_keys=True, indent=0) + "\n")

@@ -2,15 +2,20 @@
 
   seq_static        leakage per reachable (input state, stored value): programmed in a transient, read at its end
   clk_to_q          ff: clock -> Q (rising_edge / falling_edge), clear -> Q (clear / preset);
-                    latch: enable -> Q (rising_edge / falling_edge) and data -> Q (combinational, enable open);
-                    7x7 (related slew x Q load), internal power of Q per related pin
+                    latch: enable -> Q (rising_edge / falling_edge) and data -> Q (combinational, enable open),
+                    with the data pin's rise/fall capacitance in that transparent state (CAP_POINT);
+                    7x7 (related slew x Q load), internal power of Q per related pin; D settled CLK_Q_DATA_LEAD
+                    (at least) before every measured clock / enable edge
   seq_pins          per input pin: rise/fall capacitance and internal power (power_inputs_1) on quiet states
-                    (the stored value and every output unchanged), averaged over those states
+                    (the stored value and every output unchanged), the largest over those states (each of
+                    rise / fall capacitance and of the power per slew on its own)
   setup_hold        setup / hold (ff: *_rising|falling against the clock, latch: against the closing enable
                     edge), recovery / removal of clear and preset: 3x3 (related slew x constrained slew),
                     by bisection (definitions.SETUP_HOLD_PUSHOUT)
   min_pulse         min_pulse_width of the clock (high and low for a ff, the open level for a latch) and of
-                    the clear / preset active level: 3 related slews, by bisection
+                    the clear / preset active level: 3 related slews, by bisection of the width of a pulse
+                    that may be narrower than its ramps (Wave.pulse, definitions.MPW_*), the larger of the two
+                    data values (each written over the opposite stored value)
   tristate          three_state_enable / three_state_disable arcs, internal power per `when` of the data pin,
                     enable pin capacitance
 
@@ -44,6 +49,29 @@ class Wave:
         if t0 < self.pts[-1][0] - 1e-9:
             raise ValueError(f"wave event at {t0:.4f} ns before the previous one at {self.pts[-1][0]:.4f} ns")
         self.pts += [(t0, self.level), (t0 + r, level)]
+
+    def pulse(self, t50, width, level, slew):
+        """A pulse towards `level` and back whose edges both have the slope of `slew` (20-80 % time, 0-100 %
+        ramp r = D.ramp(slew)), the first edge crossing 50 % at t50 and the second at t50 + width (width
+        50 %-50 %). For width > r: two full ramps with a flat top; below r the ramps meet at t50 + width / 2
+        and the pulse is a truncated triangle whose peak is min(VDD, VDD/2 + VDD * width / (2 r)) from the
+        rest level (definitions.MPW_*). width <= 0: the peak would not pass 50 %, no pulse is drawn."""
+        base = self.level
+        if level == base:
+            raise ValueError(f"pulse to {level} from the same level")
+        if width <= 0:
+            return
+        r = D.ramp(slew)
+        t0 = t50 - r / 2
+        if t0 < self.pts[-1][0] - 1e-9:
+            raise ValueError(f"wave event at {t0:.4f} ns before the previous one at {self.pts[-1][0]:.4f} ns")
+        # a flat top shorter than 1 ps is drawn as the triangle with its peak clipped to the level (edges within
+        # 0.25 ps of the exact ones), so that no two PWL points come closer than the printed time resolution
+        if width > r + 1e-3:
+            self.pts += [(t0, base), (t0 + r, level), (t50 + width - r / 2, level), (t50 + width + r / 2, base)]
+        else:
+            frac = min(1.0, 0.5 + width / (2 * r))          # the share of the swing the peak reaches
+            self.pts += [(t0, base), (t50 + width / 2, base + (level - base) * frac), (t50 + width + r / 2, base)]
 
     def pwl(self, vdd):
         return "pwl(" + " ".join(f"{t:.6g}n {vdd * b:g}" for t, b in self.pts) + ")"
@@ -166,9 +194,11 @@ def seq_static(ctx: Ctx):
 # ---------------------------------------------------------------- arcs to the stored output
 def _edge_arc_job(ctx, rel, points, tag, kind, slews=None, loads=None):
     """Deck of instances at (slew i, load j) points. kind 'edge': ff clock / latch enable opening captures
-    data 1 then data 0 (Q rise then fall); 'clear' / 'preset': the async pin asserts after q was programmed
-    to the other value (one edge). Returns (job, parse) like benches.arc_job. `slews` / `loads`: axes other
-    than the Liberty tables' (reports, e.g. flopmux.release1)."""
+    data 1 then data 0 (Q rise then fall), D changing (50 %) at least the lead max(CLK_Q_DATA_LEAD, the
+    corner's EDGE_SETTLE) before each of the two clock edges (50 %), far outside any setup window, so that the
+    delay is the settled one; 'clear' / 'preset': the async pin asserts after q was programmed to the other
+    value (one edge). Returns (job, parse, slews, loads) (parse like benches.arc_job's). `slews` / `loads`:
+    axes other than the Liberty tables' (reports, e.g. flopmux.release1)."""
     spec, v, seq = ctx.spec, ctx.vdd, logic.describe(ctx.spec)
     ins, out = logic.inputs(spec), seq.out
     slews = list(slews) if slews is not None else D.slew_axis()
@@ -179,18 +209,22 @@ def _edge_arc_job(ctx, rel, points, tag, kind, slews=None, loads=None):
         s = slews[i]
         prog = _proc(ctx, D.EDGE_SETTLE) / 2           # the output may carry the table's largest load
         if kind == "edge":
+            r = D.ramp(s)
+            lead = max(D.CLK_Q_DATA_LEAD, _proc(ctx, D.EDGE_SETTLE))     # D 50 % -> clock 50 %
             waves, t = programmed(seq, ins, 0, step=prog)
             dat, clk = waves[seq.data], waves[rel]
             act = int(seq.clock_high)
-            dat.to(t + D.PROG_STEP / 2, 1, D.PROG_SLEW)
-            t1 = t + _proc(ctx, D.EDGE_SETTLE)                         # programming transition settled
-            clk.to(t1 + D.ramp(s) / 2, act, s)
+            td = t + D.PROG_STEP / 2
+            dat.to(td, 1, D.PROG_SLEW)
+            t1 = max(t + _proc(ctx, D.EDGE_SETTLE), td + lead - r / 2)   # programming transition settled, D lead
+            clk.to(t1 + r / 2, act, s)
             edges.append((k, t1, _dirs(act), 1))
             t = t1 + W
-            clk.to(t + D.ramp(s) / 2, 1 - act, s)                     # back idle: not in any window
-            dat.to(t + D.ramp(s) + D.PROG_STEP, 0, D.PROG_SLEW)
-            t2 = t + D.ramp(s) + 2 * D.PROG_STEP
-            clk.to(t2 + D.ramp(s) / 2, act, s)
+            clk.to(t + r / 2, 1 - act, s)                                 # back idle: not in any window
+            td = t + r + D.PROG_STEP
+            dat.to(td, 0, D.PROG_SLEW)
+            t2 = td + lead - r / 2
+            clk.to(t2 + r / 2, act, s)
             edges.append((k, t2, _dirs(act), 0))
         else:
             pin, lvl = seq.clear if kind == "clear" else seq.preset
@@ -280,11 +314,14 @@ def clk_to_q(ctx: Ctx):
             for (_, parse, *_), res in zip(rows, results):
                 pts.update(parse(res))
             ax = {"index_1": rows[0][2], "index_2": rows[0][3]}
+            cap = pts[D.CAP_POINT]        # the data pin while the latch is transparent (seq_pins: closed)
             return {"pins": {seq.out: {
                 "timing": {seq.data: {**ax, "timing_sense": arc[3], "timing_type": "combinational",
                                       **_tables(pts, ("cell_rise", "cell_fall", "rise_transition",
                                                       "fall_transition"))}},
-                "internal_power": {seq.data: {**ax, **_tables(pts, ("rise_power", "fall_power"))}}}}}
+                "internal_power": {seq.data: {**ax, **_tables(pts, ("rise_power", "fall_power"))}}},
+                seq.data: {"rise_capacitance": cap["rise_capacitance"],
+                           "fall_capacitance": cap["fall_capacitance"]}}}
         yield [r[0] for r in rows], collect_d
 
 
@@ -316,7 +353,10 @@ def _reach(seq, ins, q, state, t):
 @bench("seq_pins")
 def seq_pins(ctx: Ctx):
     """Per input pin and quiet state (one deck each, 7 slews): the pin rises then falls; energy from VPWR and
-    charge from the pin's source over each edge window; the output must not move."""
+    charge from the pin's source over each edge window; the output must not move. Stored: the largest over
+    the quiet states, separately for rise / fall capacitance (at CAP_POINT's slew) and for rise / fall internal
+    power at each slew (where Liberty keeps one number it holds the worst case). A latch's data pin also sees
+    its transparent state, which is not quiet: clk_to_q's data -> Q arc gives that capacitance."""
     spec, v = ctx.spec, ctx.vdd
     seq, ins = logic.describe(spec), logic.inputs(spec)
     slews = D.slew_axis()
@@ -344,7 +384,8 @@ def seq_pins(ctx: Ctx):
             jobs.append(dk.job(f"pins_{pin}_{n}", tstop + 0.1))
 
         def collect(results, pin=pin, qs=qs):
-            acc = {key: [0.0] * len(slews) for key in ("rise_power", "fall_power", "rise_cap", "fall_cap")}
+            # the worst case over the quiet states: per slew and key the largest value of any state
+            acc = {key: [None] * len(slews) for key in ("rise_power", "fall_power", "rise_cap", "fall_cap")}
             for r, (st, q) in zip(results, qs):
                 lvl = logic.out_value(seq, q)
                 for k in range(len(slews)):
@@ -352,10 +393,9 @@ def seq_pins(ctx: Ctx):
                         if abs(x - v * lvl) > D.FUNC_VIL * v:
                             raise ToolError(spec.short, "seq_pins", f"{ctx.corner_name}: output moved ({x:.3f} V) "
                                             f"while {pin} toggled in state {st}, q={q}, where it should not")
-                    acc["rise_power"][k] += -r[f"p{k}re"] * v * 1e12 / len(qs)
-                    acc["fall_power"][k] += -r[f"p{k}fe"] * v * 1e12 / len(qs)
-                    acc["rise_cap"][k] += -r[f"p{k}rq"] * 1e12 / v / len(qs)
-                    acc["fall_cap"][k] += r[f"p{k}fq"] * 1e12 / v / len(qs)
+                    for key, x in (("rise_power", -r[f"p{k}re"] * v * 1e12), ("fall_power", -r[f"p{k}fe"] * v * 1e12),
+                                   ("rise_cap", -r[f"p{k}rq"] * 1e12 / v), ("fall_cap", r[f"p{k}fq"] * 1e12 / v)):
+                        acc[key][k] = x if acc[key][k] is None else max(acc[key][k], x)
             ci = D.CAP_POINT[0]
             return {"pins": {pin: {"rise_capacitance": acc["rise_cap"][ci], "fall_capacitance": acc["fall_cap"][ci],
                                    "internal_power": {"": {"index_1": slews, "rise_power": acc["rise_power"],
@@ -371,9 +411,9 @@ class Probe:
     unstressed delay; a candidate passes when it stores the right value, the output never crossed 50 % the
     wrong way, and (when a delay is measured) delay <= (1 + SETUP_HOLD_PUSHOUT) * reference."""
 
-    def __init__(self, ctx, name, build, relaxed, lo, hi, floor=False):
+    def __init__(self, ctx, name, build, relaxed, lo, hi):
         self.ctx, self.name, self.build, self.relaxed = ctx, name, build, relaxed
-        self.lo, self.hi, self.floor = lo, hi, floor
+        self.lo, self.hi = lo, hi
 
     def deck(self, offsets, tag):
         dk = Deck(self.ctx)
@@ -388,8 +428,7 @@ class Probe:
     def run(self, sim):
         """Bisection by rounds; returns (smallest passing offset ns, the rounds' record [(offset, passed,
         delay)]). Round 0 spans [lo, hi] end to end (widened up to BISECT_WIDEN times while no failure /
-        no pass above the failures is seen; a `floor` probe returns lo when lo already passes); later rounds
-        put BISECT_POINTS offsets inside the bracket."""
+        no pass above the failures is seen); later rounds put BISECT_POINTS offsets inside the bracket."""
         lo, hi, ref, rec = self.lo, self.hi, None, []
         n = D.BISECT_POINTS
         offs = [lo + (hi - lo) * m / (n - 1) for m in range(n)]
@@ -409,8 +448,6 @@ class Probe:
             passes = [o for o, (ok, _) in zip(offs, verdict) if ok]
             if rnd == widen:                          # still bracketing
                 span = hi - lo
-                if not fails and self.floor:
-                    return lo, rec
                 if (not fails or not [o for o in passes if o > max(fails)]) and widen < D.BISECT_WIDEN:
                     widen += 1
                     # upwards never past the relaxed offset: the reference passed there, and a larger
@@ -452,19 +489,25 @@ class _Judge:
 
 
 def _experiment(ctx, dk, k, q0, setup_state, events, trig, expect, t_ready):
-    """Instance k: programmed to q0, inputs moved to setup_state, then `events` [(t50, pin, level, slew)]
-    (times relative to t_ready). trig (pin, level, t_after) of the delay measurement or None; expect: q
-    after the events. Returns (tstop, judge)."""
+    """Instance k: programmed to q0, inputs moved to setup_state, then `events` [(t50, pin, level, slew)] or
+    pulses [(t50, pin, level, slew, width)] (Wave.pulse: to `level` and back, 50 %-50 % width) (times relative
+    to t_ready). trig (pin, level, t_after) of the delay measurement or None; expect: q after the events.
+    Returns (tstop, judge)."""
     spec, v, seq = ctx.spec, ctx.vdd, logic.describe(ctx.spec)
     ins, out = logic.inputs(spec), seq.out
     waves, t = _reach(seq, ins, q0, setup_state, 0)
     # the origin moves later when an event (a widened bisection offset) would start before the programming ends
     first = min(e[0] - D.ramp(e[3]) / 2 for e in events)
     t0 = max(t, t_ready, t - first)
-    for t50, pin, lvl, s in sorted(events, key=lambda e: e[0]):
-        waves[pin].to(t0 + t50, lvl, s)
+    for e in sorted(events, key=lambda e: e[0]):
+        t50, pin, lvl, s = e[:4]
+        if len(e) > 4:
+            waves[pin].pulse(t0 + t50, e[4], lvl, s)
+        else:
+            waves[pin].to(t0 + t50, lvl, s)
     dk.instance(k, waves, load=D.CONSTRAINT_LOAD)
-    end = t0 + max(e[0] + D.ramp(e[3]) / 2 for e in events) + _proc(ctx, D.CONSTRAINT_SETTLE)
+    end = t0 + max(e[0] + (max(e[4], 0.0) if len(e) > 4 else 0.0) + D.ramp(e[3]) / 2 for e in events) + \
+        _proc(ctx, D.CONSTRAINT_SETTLE)
     nets = ctx.nets(k)
     lvl = logic.out_value(seq, expect)
     vo = f"v({nets[out]})"
@@ -499,8 +542,11 @@ def _lead(lead, lo, hi, slew):
 
 def constraint_probes(ctx, axis=None):
     """[(pin, timing_type, 'rise'|'fall' of the constrained pin, i, j, Probe)] for the 3x3 tables, and
-    [(pin, 'rise'|'fall' pulse level, i, Probe)] for min_pulse_width. `axis`: slews other than
-    CONSTRAINT_AXIS (reports, e.g. flopmux.release1)."""
+    [(pin, 'rise'|'fall' pulse level, i, data value, Probe)] for min_pulse_width: per pulse and slew one probe
+    for each data value (1, 0), the cell holding the opposite value before the pulse (min_pulse keeps the
+    larger). A pulse is Wave.pulse: width 50 %-50 %, both edges at the table slew's slope, a truncated triangle
+    below the 0-100 % ramp (definitions.MPW_*); bisected from MPW_WIDTH_LO up, no floor at the ramp. `axis`:
+    slews other than CONSTRAINT_AXIS (reports, e.g. flopmux.release1)."""
     spec = ctx.spec
     seq, ins = logic.describe(spec), logic.inputs(spec)
     sl = tuple(axis) if axis is not None else D.CONSTRAINT_AXIS
@@ -576,24 +622,29 @@ def constraint_probes(ctx, axis=None):
                             Probe(ctx, f"removal_{pin}_{i}{j}", removal, relaxed, span_lo, span_hi)))
     for i, s in enumerate(sl):
         r = D.ramp(s)
-        # pulse of `pin` at `lvl` lasting w (50 %-50 %); the full-swing floor is the ramp itself
+        # pulse of `pin` at `lvl` lasting w (50 %-50 %, Wave.pulse: both edges at the slope of s, a truncated
+        # triangle below the ramp r), for both data values dval with the cell programmed to the opposite value
+        # first, so that the pulse must write (capture / force) a new value; a pulse whose peak does not switch
+        # the cell leaves q as it was and fails. Searched from MPW_WIDTH_LO, well below r (no ramp floor).
         pulses = [(seq.clock, act)] + ([(seq.clock, 1 - act)] if seq.kind == "ff" else [])
         pulses += [(pl[0], pl[1]) for pl in (seq.clear, seq.preset) if pl]
         for pin, lvl in pulses:
-            def pulse(dk, k, w, lo, hi, pin=pin, lvl=lvl, s=s, r=r):
-                tb = r / 2 + D.RELAXED_MARGIN      # the data set by _reach is settled (setup met) before the pulse
-                ev = [(tb, pin, lvl, s), (tb + w, pin, 1 - lvl, s)]
-                if pin == seq.clock and lvl == act:          # open / capture with new data, then close
-                    st = {**base, seq.data: 1}
-                    return _experiment(ctx, dk, k, 0, st, ev, (pin, lvl, tb - r), 1, 0)
-                if pin == seq.clock:                         # ff: idle-level pulse between two captures
-                    st = {**base, pin: act, seq.data: 1}
-                    return _experiment(ctx, dk, k, 0, st, ev, (pin, 1 - lvl, tb + w - r), 1, 0)
-                q = 0 if (seq.clear and pin == seq.clear[0]) else 1        # async pulse forces q
-                st = {**base, seq.data: 1 - q}
-                return _experiment(ctx, dk, k, 1 - q, st, ev, (pin, lvl, tb - r), q, 0)
-            mpw.append((pin, _dirs(lvl), i, Probe(ctx, f"mpw_{pin}{_dirs(lvl)}_{i}", pulse, r + 2.0, r,
-                                                     r + 1.5, floor=True)))
+            for dval in (1, 0):
+                def pulse(dk, k, w, lo, hi, pin=pin, lvl=lvl, s=s, r=r, dval=dval):
+                    tb = r / 2 + D.RELAXED_MARGIN      # the data set by _reach is settled (setup met) before the pulse
+                    ev = [(tb, pin, lvl, s, w)]
+                    if pin == seq.clock and lvl == act:          # open / capture the new data, then close
+                        st = {**base, seq.data: dval}
+                        return _experiment(ctx, dk, k, 1 - dval, st, ev, (pin, lvl, tb - r), dval, 0)
+                    if pin == seq.clock:                         # ff: idle-level pulse between two captures
+                        st = {**base, pin: act, seq.data: dval}
+                        return _experiment(ctx, dk, k, 1 - dval, st, ev, (pin, 1 - lvl, tb + w - r), dval, 0)
+                    q = 0 if (seq.clear and pin == seq.clear[0]) else 1        # async pulse forces q
+                    st = {**base, seq.data: dval}
+                    return _experiment(ctx, dk, k, 1 - q, st, ev, (pin, lvl, tb - r), q, 0)
+                mpw.append((pin, _dirs(lvl), i, dval,
+                            Probe(ctx, f"mpw_{pin}{_dirs(lvl)}_{i}_d{dval}", pulse, r + D.MPW_RELAXED_ABOVE_RAMP,
+                                  D.MPW_WIDTH_LO, r + D.MPW_SPAN_ABOVE_RAMP)))
     return out, mpw
 
 
@@ -623,11 +674,14 @@ def min_pulse(ctx: Ctx):
     sl = D.CONSTRAINT_AXIS
 
     def collect(results, probes=probes):
+        """Per pin, pulse level and slew the largest of the data values' widths (min_pulse_width_mode max:
+        a pulse at least this wide writes either value)."""
         pins = {}
-        for (pin, d, i, _), (val, _rec) in zip(probes, results):
+        for (pin, d, i, _dval, _), (val, _rec) in zip(probes, results):
             g = pins.setdefault(pin, {"timing_type": "min_pulse_width", "related_pin": pin,
                                       "related_output_pin": logic.describe(ctx.spec).out, "index_1": list(sl)})
-            g.setdefault(f"{d}_constraint", [None] * len(sl))[i] = val
+            row = g.setdefault(f"{d}_constraint", [None] * len(sl))
+            row[i] = val if row[i] is None else max(row[i], val)
         return {"pins": {p: {"constraints": {"min_pulse_width": g}} for p, g in pins.items()}}
     yield [_adaptive(ctx, p[-1]) for p in probes], collect
 

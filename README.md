@@ -44,16 +44,24 @@ taps. With aligned columns any cell up to 27.1 um wide fits; every diffusion sta
   by the netlist bytes, the spec, the corner and the characterisation code, so test workers and a later `make`
   share one simulation); the views are staged and only then moved into `lib/`:
   `flopmux.lef`, `flopmux__<corner>.lib`, `flopmux.v`, `datasheets/<cell>.md|png`, and `char/<cell>.json`,
-  the characterisation record of each cell (below). Any failing step stops
+  the characterisation record of each cell (below). Where Liberty keeps one number it holds the worst case
+  (`flopmux/characterize/definitions.py`): a combinational arc's tables are the point-wise max over the side
+  states of the other inputs (a select arc over every code of the other selects and several data patterns,
+  screened at six table points, full tables for the worst), a binary mux's select arc is written as a
+  positive_unate and a negative_unate timing group as the kit writes its mux2/mux4 selects, a pin's capacitance
+  is the largest over every state it sees (a latch's data pin: transparent or closed), min_pulse_width the
+  larger of the two data values with a pulse that may be narrower than its ramps, and CLK->Q is measured with
+  D settled at least 5 ns (the corner's edge window, 8-12 ns) before the edge. Any failing step stops
   with `error: [<cell>] <step>: ...` and leaves `lib/` as it was. `make cell CELL=inv_1` builds one cell
   and runs its LVS.
 - Characterisation records: a full characterisation of the wide release-2 muxes costs CPU-hours (muxoh16_1
   alone ~2400 CPU-s per corner), more than CI's 60 minutes on 2 cores. So `make` also writes `lib/char/<cell>.json`
-  (per corner the cache key, a hash of the extracted netlist, the spec and the characterisation code, and the
-  data the Liberty writer takes), and `make test` (FLOPMUX_CHAR_RECORDS=1, set in tests/conftest.py) takes a
+  (per corner the cache key, a hash of the extracted netlist, the spec and the characterisation code, the
+  data the Liberty writer takes, and a digest of key and data), and `make test` (FLOPMUX_CHAR_RECORDS=1, set in tests/conftest.py) takes a
   cell's data from its record only when the key computed from today's source is the recorded one; any other
   cell is characterised in full. `tests/test_char_records.py` fails when any record's key differs from the
-  source's (run `make`), and re-simulates one bench group of every cell at one corner, drawn with the commit
+  source's (run `make`) or its numbers differ from their digest (a record edited by hand is refused by the
+  lookup too, so lib/ cannot be regenerated from it), and re-simulates one bench group of every cell at one corner, drawn with the commit
   hash as seed (`FLOPMUX_RECORD_SEED` overrides it), which must give the recorded numbers. `make` never reads
   the records: it characterises from the netlists.
 - `make test` (pytest, one worker per core): per cell both DRC decks (Magic full, the kit KLayout deck with
@@ -72,7 +80,12 @@ taps. With aligned columns any cell up to 27.1 um wide fits; every diffusion sta
   cell at all 15 points tt/ss/ff/sf/fs x -40/25/100 C at nominal supply (`tests/test_robustness.py`); LEF pins
   on their layout shapes; OpenROAD `pin_access`; OpenSTA on every Liberty file; a routed block of every cell
   through OpenROAD-flow-scripts (routing DRVs, merged GDS through both DRC decks, Magic+netgen LVS of the
-  block); one Liberty arc per cell re-simulated within 10%; XOR against every kit cell; committed `lib/` equal
+  block); one Liberty arc per cell re-simulated within 10% (the worst over all its side states); the worst-case
+  entries re-simulated apart from the tables (`tests/test_char_worst.py`: both senses of the binary muxes'
+  select arcs, one-hot select arcs, pin capacitance, min_pulse_width over both data values, the latch's
+  transparent data capacitance, CLK->Q with D settled 20 ns), each with a damaged Liberty value (the other
+  sense's table, the smaller data value's pulse width, the closed-latch capacitance, the unsettled CLK->Q) that
+  must fail; XOR against every kit cell; committed `lib/` equal
   to a fresh build; and damaged copies (spacing cuts on li1/poly/diff, a removed contact, psdm onto a poly
   contact, npc cut back, swapped pins, a cut inner node, moved LEF pins, a halved Liberty delay, a swapped
   block connection, an edge npc raised 0.005 past conb_1's notch, shapes 0.005 inside the edge keep-out, a

@@ -11,8 +11,8 @@ Write-enabled configuration latch (Q follows D while WE is high, holds while WE 
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
 |---|---|---|---|---|
-| D | input | 0.001308 | 0.001290 | 0.001321 |
-| WE | input | 0.005004 | 0.004868 | 0.005105 |
+| D | input | 0.001840 | 0.001794 | 0.001874 |
+| WE | input | 0.005008 | 0.004872 | 0.005107 |
 | Q | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
 | VPB, VNB | nwell, pwell | | | |
@@ -31,18 +31,18 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 | tt_025C_1v80 | WE -> D | setup_falling | 0.1314 | 0.1771 | - | - |
 | tt_025C_1v80 | WE -> D | hold_falling | -0.1056 | -0.1735 | - | - |
 | tt_025C_1v80 | D -> Q | combinational positive_unate | 0.2087 | 0.2682 | 0.1326 | 0.0825 |
-| tt_025C_1v80 | WE -> Q | rising_edge non_unate | 0.2078 | 0.2956 | 0.1314 | 0.0823 |
-| tt_025C_1v80 | WE -> WE | min_pulse_width | 0.1640 | - | - | - |
+| tt_025C_1v80 | WE -> Q | rising_edge non_unate | 0.2078 | 0.2966 | 0.1314 | 0.0824 |
+| tt_025C_1v80 | WE -> WE | min_pulse_width | 0.2037 | - | - | - |
 | ss_100C_1v60 | WE -> D | setup_falling | 0.2178 | 0.2796 | - | - |
 | ss_100C_1v60 | WE -> D | hold_falling | -0.1872 | -0.2705 | - | - |
 | ss_100C_1v60 | D -> Q | combinational positive_unate | 0.3375 | 0.4299 | 0.1955 | 0.1343 |
-| ss_100C_1v60 | WE -> Q | rising_edge non_unate | 0.3383 | 0.4775 | 0.1924 | 0.1328 |
-| ss_100C_1v60 | WE -> WE | min_pulse_width | 0.2394 | - | - | - |
+| ss_100C_1v60 | WE -> Q | rising_edge non_unate | 0.3386 | 0.4801 | 0.1925 | 0.1328 |
+| ss_100C_1v60 | WE -> WE | min_pulse_width | 0.3317 | - | - | - |
 | ff_n40C_1v95 | WE -> D | setup_falling | 0.0891 | 0.1231 | - | - |
 | ff_n40C_1v95 | WE -> D | hold_falling | -0.0677 | -0.1198 | - | - |
 | ff_n40C_1v95 | D -> Q | combinational positive_unate | 0.1471 | 0.1857 | 0.1002 | 0.0589 |
-| ff_n40C_1v95 | WE -> Q | rising_edge non_unate | 0.1455 | 0.2003 | 0.0995 | 0.0588 |
-| ff_n40C_1v95 | WE -> WE | min_pulse_width | 0.1304 | - | - | - |
+| ff_n40C_1v95 | WE -> Q | rising_edge non_unate | 0.1454 | 0.2009 | 0.0997 | 0.0588 |
+| ff_n40C_1v95 | WE -> WE | min_pulse_width | 0.1357 | - | - | - |
 
 ## Power
 
@@ -50,9 +50,9 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.005311 | !D&!WE&!Q: 0.00274798, !D&!WE&Q: 0.00287982, !D&WE&!Q: 0.00778952, D&!WE&!Q: 0.00278475, D&!WE&Q: 0.00530984, D&WE&Q: 0.0103513 | D(-): -0.00158 / 0.00215; Q(D): 0.02091 / 0.00943; Q(WE): 0.02069 / 0.00610; WE(-): -0.00217 / 0.01334 |
-| ss_100C_1v60 | 0.010599 | !D&!WE&!Q: 0.00902537, !D&!WE&Q: 0.0109622, !D&WE&!Q: 0.0109016, D&!WE&!Q: 0.010284, D&!WE&Q: 0.0102717, D&WE&Q: 0.012148 | D(-): -0.00119 / 0.00168; Q(D): 0.01685 / 0.00770; Q(WE): 0.01693 / 0.00515; WE(-): -0.00144 / 0.01066 |
-| ff_n40C_1v95 | 0.014452 | !D&!WE&!Q: 0.00721245, !D&!WE&Q: 0.00744125, !D&WE&!Q: 0.0216126, D&!WE&!Q: 0.00721462, D&!WE&Q: 0.014415, D&WE&Q: 0.0288152 | D(-): -0.00197 / 0.00253; Q(D): 0.02410 / 0.01073; Q(WE): 0.02362 / 0.00673; WE(-): -0.00282 / 0.01560 |
+| tt_025C_1v80 | 0.005311 | !D&!WE&!Q: 0.00274798, !D&!WE&Q: 0.00287982, !D&WE&!Q: 0.00778952, D&!WE&!Q: 0.00278475, D&!WE&Q: 0.00530984, D&WE&Q: 0.0103513 | D(-): -0.00122 / 0.00300; Q(D): 0.02091 / 0.00943; Q(WE): 0.02070 / 0.00612; WE(-): -0.00206 / 0.01348 |
+| ss_100C_1v60 | 0.010599 | !D&!WE&!Q: 0.00902537, !D&!WE&Q: 0.0109622, !D&WE&!Q: 0.0109016, D&!WE&!Q: 0.010284, D&!WE&Q: 0.0102717, D&WE&Q: 0.012148 | D(-): -0.00098 / 0.00232; Q(D): 0.01685 / 0.00770; Q(WE): 0.01694 / 0.00521; WE(-): -0.00135 / 0.01078 |
+| ff_n40C_1v95 | 0.014452 | !D&!WE&!Q: 0.00721245, !D&!WE&Q: 0.00744125, !D&WE&!Q: 0.0216126, D&!WE&!Q: 0.00721462, D&!WE&Q: 0.014415, D&WE&Q: 0.0288152 | D(-): -0.00142 / 0.00359; Q(D): 0.02410 / 0.01073; Q(WE): 0.02358 / 0.00665; WE(-): -0.00268 / 0.01575 |
 
 ## Layout
 

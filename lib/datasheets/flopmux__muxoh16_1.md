@@ -12,37 +12,37 @@ One-hot 16:1 switch-box mux, X = A[k] while S[k] is the only select high (static
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
 |---|---|---|---|---|
 | A0 | input | 0.001808 | 0.001764 | 0.001846 |
-| A1 | input | 0.001834 | 0.001787 | 0.001865 |
-| A2 | input | 0.001842 | 0.001803 | 0.001874 |
-| A3 | input | 0.001915 | 0.001864 | 0.001939 |
-| A4 | input | 0.001813 | 0.001768 | 0.001847 |
-| A5 | input | 0.001830 | 0.001784 | 0.001861 |
+| A1 | input | 0.001839 | 0.001794 | 0.001865 |
+| A2 | input | 0.001846 | 0.001803 | 0.001874 |
+| A3 | input | 0.001915 | 0.001864 | 0.001940 |
+| A4 | input | 0.001814 | 0.001775 | 0.001847 |
+| A5 | input | 0.001830 | 0.001786 | 0.001861 |
 | A6 | input | 0.001839 | 0.001800 | 0.001870 |
-| A7 | input | 0.001912 | 0.001873 | 0.001945 |
-| A8 | input | 0.001807 | 0.001774 | 0.001843 |
-| A9 | input | 0.001828 | 0.001785 | 0.001861 |
-| A10 | input | 0.001842 | 0.001805 | 0.001872 |
-| A11 | input | 0.001920 | 0.001885 | 0.001946 |
-| A12 | input | 0.001815 | 0.001769 | 0.001845 |
-| A13 | input | 0.001829 | 0.001790 | 0.001855 |
-| A14 | input | 0.001838 | 0.001800 | 0.001864 |
-| A15 | input | 0.001924 | 0.001877 | 0.001949 |
-| S0 | input | 0.001916 | 0.001875 | 0.001949 |
-| S1 | input | 0.001869 | 0.001837 | 0.001908 |
-| S2 | input | 0.001899 | 0.001841 | 0.001924 |
-| S3 | input | 0.001931 | 0.001885 | 0.001958 |
-| S4 | input | 0.001907 | 0.001870 | 0.001943 |
-| S5 | input | 0.001874 | 0.001827 | 0.001903 |
-| S6 | input | 0.001895 | 0.001854 | 0.001929 |
-| S7 | input | 0.001922 | 0.001880 | 0.001956 |
-| S8 | input | 0.001921 | 0.001875 | 0.001938 |
-| S9 | input | 0.001877 | 0.001823 | 0.001914 |
-| S10 | input | 0.001897 | 0.001854 | 0.001917 |
-| S11 | input | 0.001916 | 0.001879 | 0.001964 |
-| S12 | input | 0.001907 | 0.001868 | 0.001946 |
-| S13 | input | 0.001874 | 0.001838 | 0.001910 |
-| S14 | input | 0.001895 | 0.001848 | 0.001928 |
-| S15 | input | 0.001922 | 0.001879 | 0.001954 |
+| A7 | input | 0.001919 | 0.001873 | 0.001945 |
+| A8 | input | 0.001815 | 0.001774 | 0.001852 |
+| A9 | input | 0.001833 | 0.001791 | 0.001869 |
+| A10 | input | 0.001849 | 0.001805 | 0.001881 |
+| A11 | input | 0.001920 | 0.001885 | 0.001947 |
+| A12 | input | 0.001815 | 0.001772 | 0.001845 |
+| A13 | input | 0.001829 | 0.001790 | 0.001860 |
+| A14 | input | 0.001838 | 0.001800 | 0.001874 |
+| A15 | input | 0.001924 | 0.001877 | 0.001954 |
+| S0 | input | 0.001921 | 0.001881 | 0.001950 |
+| S1 | input | 0.001873 | 0.001837 | 0.001909 |
+| S2 | input | 0.001899 | 0.001851 | 0.001925 |
+| S3 | input | 0.001931 | 0.001888 | 0.001961 |
+| S4 | input | 0.001913 | 0.001870 | 0.001944 |
+| S5 | input | 0.001875 | 0.001832 | 0.001905 |
+| S6 | input | 0.001901 | 0.001857 | 0.001930 |
+| S7 | input | 0.001925 | 0.001880 | 0.001956 |
+| S8 | input | 0.001922 | 0.001877 | 0.001950 |
+| S9 | input | 0.001878 | 0.001837 | 0.001914 |
+| S10 | input | 0.001898 | 0.001857 | 0.001920 |
+| S11 | input | 0.001931 | 0.001880 | 0.001964 |
+| S12 | input | 0.001914 | 0.001868 | 0.001950 |
+| S13 | input | 0.001875 | 0.001839 | 0.001915 |
+| S14 | input | 0.001897 | 0.001859 | 0.001932 |
+| S15 | input | 0.001922 | 0.001879 | 0.001956 |
 | X | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
 | VPB, VNB | nwell, pwell | | | |
@@ -58,102 +58,102 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 
 | corner | arc | type | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | A0 -> X | combinational positive_unate | 0.2851 | 0.4699 | 0.1296 | 0.1419 |
-| tt_025C_1v80 | A1 -> X | combinational positive_unate | 0.2672 | 0.4377 | 0.1249 | 0.1410 |
-| tt_025C_1v80 | A10 -> X | combinational positive_unate | 0.2268 | 0.3819 | 0.1107 | 0.1444 |
-| tt_025C_1v80 | A11 -> X | combinational positive_unate | 0.1959 | 0.3077 | 0.1092 | 0.1381 |
-| tt_025C_1v80 | A12 -> X | combinational positive_unate | 0.3013 | 0.4556 | 0.1470 | 0.1289 |
-| tt_025C_1v80 | A13 -> X | combinational positive_unate | 0.2826 | 0.4239 | 0.1425 | 0.1285 |
-| tt_025C_1v80 | A14 -> X | combinational positive_unate | 0.2602 | 0.3833 | 0.1398 | 0.1275 |
-| tt_025C_1v80 | A15 -> X | combinational positive_unate | 0.2284 | 0.3129 | 0.1384 | 0.1251 |
-| tt_025C_1v80 | A2 -> X | combinational positive_unate | 0.2455 | 0.3960 | 0.1220 | 0.1388 |
-| tt_025C_1v80 | A3 -> X | combinational positive_unate | 0.2142 | 0.3217 | 0.1204 | 0.1336 |
-| tt_025C_1v80 | A4 -> X | combinational positive_unate | 0.2928 | 0.4606 | 0.1380 | 0.1338 |
-| tt_025C_1v80 | A5 -> X | combinational positive_unate | 0.2746 | 0.4286 | 0.1333 | 0.1332 |
-| tt_025C_1v80 | A6 -> X | combinational positive_unate | 0.2525 | 0.3876 | 0.1305 | 0.1318 |
-| tt_025C_1v80 | A7 -> X | combinational positive_unate | 0.2208 | 0.3152 | 0.1291 | 0.1283 |
-| tt_025C_1v80 | A8 -> X | combinational positive_unate | 0.2652 | 0.4560 | 0.1185 | 0.1483 |
-| tt_025C_1v80 | A9 -> X | combinational positive_unate | 0.2482 | 0.4238 | 0.1138 | 0.1471 |
-| tt_025C_1v80 | S0 -> X | combinational positive_unate | 0.2523 | 0.5548 | 0.1298 | 0.1524 |
-| tt_025C_1v80 | S1 -> X | combinational positive_unate | 0.2444 | 0.5313 | 0.1252 | 0.1524 |
-| tt_025C_1v80 | S10 -> X | combinational positive_unate | 0.2137 | 0.4678 | 0.1108 | 0.1594 |
-| tt_025C_1v80 | S11 -> X | combinational positive_unate | 0.1921 | 0.3695 | 0.1091 | 0.1589 |
-| tt_025C_1v80 | S12 -> X | combinational positive_unate | 0.2680 | 0.5353 | 0.1476 | 0.1353 |
-| tt_025C_1v80 | S13 -> X | combinational positive_unate | 0.2593 | 0.5119 | 0.1430 | 0.1354 |
-| tt_025C_1v80 | S14 -> X | combinational positive_unate | 0.2466 | 0.4659 | 0.1402 | 0.1353 |
-| tt_025C_1v80 | S15 -> X | combinational positive_unate | 0.2241 | 0.3672 | 0.1387 | 0.1352 |
-| tt_025C_1v80 | S2 -> X | combinational positive_unate | 0.2323 | 0.4852 | 0.1222 | 0.1523 |
+| tt_025C_1v80 | A0 -> X | combinational positive_unate | 0.2851 | 0.5908 | 0.1298 | 0.1540 |
+| tt_025C_1v80 | A1 -> X | combinational positive_unate | 0.2672 | 0.5683 | 0.1253 | 0.1540 |
+| tt_025C_1v80 | A10 -> X | combinational positive_unate | 0.2268 | 0.5044 | 0.1108 | 0.1614 |
+| tt_025C_1v80 | A11 -> X | combinational positive_unate | 0.1962 | 0.4082 | 0.1092 | 0.1612 |
+| tt_025C_1v80 | A12 -> X | combinational positive_unate | 0.3013 | 0.5709 | 0.1477 | 0.1362 |
+| tt_025C_1v80 | A13 -> X | combinational positive_unate | 0.2826 | 0.5483 | 0.1431 | 0.1362 |
+| tt_025C_1v80 | A14 -> X | combinational positive_unate | 0.2602 | 0.5019 | 0.1403 | 0.1362 |
+| tt_025C_1v80 | A15 -> X | combinational positive_unate | 0.2284 | 0.4059 | 0.1388 | 0.1361 |
+| tt_025C_1v80 | A2 -> X | combinational positive_unate | 0.2455 | 0.5220 | 0.1222 | 0.1540 |
+| tt_025C_1v80 | A3 -> X | combinational positive_unate | 0.2143 | 0.4251 | 0.1206 | 0.1538 |
+| tt_025C_1v80 | A4 -> X | combinational positive_unate | 0.2928 | 0.5783 | 0.1384 | 0.1430 |
+| tt_025C_1v80 | A5 -> X | combinational positive_unate | 0.2746 | 0.5557 | 0.1338 | 0.1430 |
+| tt_025C_1v80 | A6 -> X | combinational positive_unate | 0.2525 | 0.5093 | 0.1309 | 0.1430 |
+| tt_025C_1v80 | A7 -> X | combinational positive_unate | 0.2208 | 0.4126 | 0.1293 | 0.1429 |
+| tt_025C_1v80 | A8 -> X | combinational positive_unate | 0.2652 | 0.5732 | 0.1185 | 0.1614 |
+| tt_025C_1v80 | A9 -> X | combinational positive_unate | 0.2482 | 0.5507 | 0.1138 | 0.1614 |
+| tt_025C_1v80 | S0 -> X | combinational positive_unate | 0.2820 | 0.5548 | 0.1298 | 0.1524 |
+| tt_025C_1v80 | S1 -> X | combinational positive_unate | 0.2638 | 0.5313 | 0.1252 | 0.1524 |
+| tt_025C_1v80 | S10 -> X | combinational positive_unate | 0.2235 | 0.4678 | 0.1108 | 0.1594 |
+| tt_025C_1v80 | S11 -> X | combinational positive_unate | 0.1921 | 0.3695 | 0.1092 | 0.1589 |
+| tt_025C_1v80 | S12 -> X | combinational positive_unate | 0.2983 | 0.5353 | 0.1476 | 0.1353 |
+| tt_025C_1v80 | S13 -> X | combinational positive_unate | 0.2791 | 0.5119 | 0.1430 | 0.1354 |
+| tt_025C_1v80 | S14 -> X | combinational positive_unate | 0.2568 | 0.4659 | 0.1402 | 0.1353 |
+| tt_025C_1v80 | S15 -> X | combinational positive_unate | 0.2242 | 0.3672 | 0.1387 | 0.1352 |
+| tt_025C_1v80 | S2 -> X | combinational positive_unate | 0.2421 | 0.4852 | 0.1222 | 0.1523 |
 | tt_025C_1v80 | S3 -> X | combinational positive_unate | 0.2104 | 0.3867 | 0.1206 | 0.1520 |
-| tt_025C_1v80 | S4 -> X | combinational positive_unate | 0.2597 | 0.5423 | 0.1384 | 0.1417 |
-| tt_025C_1v80 | S5 -> X | combinational positive_unate | 0.2515 | 0.5189 | 0.1338 | 0.1417 |
-| tt_025C_1v80 | S6 -> X | combinational positive_unate | 0.2391 | 0.4729 | 0.1309 | 0.1417 |
+| tt_025C_1v80 | S4 -> X | combinational positive_unate | 0.2898 | 0.5423 | 0.1384 | 0.1417 |
+| tt_025C_1v80 | S5 -> X | combinational positive_unate | 0.2711 | 0.5189 | 0.1338 | 0.1417 |
+| tt_025C_1v80 | S6 -> X | combinational positive_unate | 0.2491 | 0.4729 | 0.1309 | 0.1417 |
 | tt_025C_1v80 | S7 -> X | combinational positive_unate | 0.2168 | 0.3741 | 0.1293 | 0.1415 |
-| tt_025C_1v80 | S8 -> X | combinational positive_unate | 0.2325 | 0.5375 | 0.1183 | 0.1593 |
-| tt_025C_1v80 | S9 -> X | combinational positive_unate | 0.2254 | 0.5139 | 0.1138 | 0.1594 |
-| ss_100C_1v60 | A0 -> X | combinational positive_unate | 0.4829 | 0.7458 | 0.1896 | 0.2380 |
-| ss_100C_1v60 | A1 -> X | combinational positive_unate | 0.4477 | 0.6977 | 0.1823 | 0.2363 |
-| ss_100C_1v60 | A10 -> X | combinational positive_unate | 0.3788 | 0.6097 | 0.1628 | 0.2419 |
-| ss_100C_1v60 | A11 -> X | combinational positive_unate | 0.3218 | 0.4934 | 0.1598 | 0.2324 |
-| ss_100C_1v60 | A12 -> X | combinational positive_unate | 0.5041 | 0.7303 | 0.2107 | 0.2223 |
-| ss_100C_1v60 | A13 -> X | combinational positive_unate | 0.4675 | 0.6828 | 0.2038 | 0.2215 |
-| ss_100C_1v60 | A14 -> X | combinational positive_unate | 0.4261 | 0.6202 | 0.1994 | 0.2199 |
-| ss_100C_1v60 | A15 -> X | combinational positive_unate | 0.3676 | 0.5106 | 0.1966 | 0.2163 |
-| ss_100C_1v60 | A2 -> X | combinational positive_unate | 0.4073 | 0.6331 | 0.1778 | 0.2331 |
-| ss_100C_1v60 | A3 -> X | combinational positive_unate | 0.3495 | 0.5174 | 0.1746 | 0.2261 |
-| ss_100C_1v60 | A4 -> X | combinational positive_unate | 0.4929 | 0.7348 | 0.1995 | 0.2282 |
-| ss_100C_1v60 | A5 -> X | combinational positive_unate | 0.4570 | 0.6871 | 0.1924 | 0.2271 |
-| ss_100C_1v60 | A6 -> X | combinational positive_unate | 0.4161 | 0.6238 | 0.1878 | 0.2249 |
-| ss_100C_1v60 | A7 -> X | combinational positive_unate | 0.3577 | 0.5113 | 0.1850 | 0.2200 |
-| ss_100C_1v60 | A8 -> X | combinational positive_unate | 0.4525 | 0.7231 | 0.1747 | 0.2485 |
-| ss_100C_1v60 | A9 -> X | combinational positive_unate | 0.4185 | 0.6748 | 0.1676 | 0.2464 |
-| ss_100C_1v60 | S0 -> X | combinational positive_unate | 0.4225 | 0.8878 | 0.1898 | 0.2528 |
-| ss_100C_1v60 | S1 -> X | combinational positive_unate | 0.4047 | 0.8540 | 0.1826 | 0.2528 |
-| ss_100C_1v60 | S10 -> X | combinational positive_unate | 0.3526 | 0.7566 | 0.1627 | 0.2651 |
-| ss_100C_1v60 | S11 -> X | combinational positive_unate | 0.3120 | 0.6037 | 0.1597 | 0.2647 |
-| ss_100C_1v60 | S12 -> X | combinational positive_unate | 0.4430 | 0.8642 | 0.2118 | 0.2324 |
-| ss_100C_1v60 | S13 -> X | combinational positive_unate | 0.4241 | 0.8307 | 0.2044 | 0.2324 |
-| ss_100C_1v60 | S14 -> X | combinational positive_unate | 0.3995 | 0.7610 | 0.1999 | 0.2324 |
+| tt_025C_1v80 | S8 -> X | combinational positive_unate | 0.2622 | 0.5375 | 0.1185 | 0.1593 |
+| tt_025C_1v80 | S9 -> X | combinational positive_unate | 0.2447 | 0.5139 | 0.1138 | 0.1594 |
+| ss_100C_1v60 | A0 -> X | combinational positive_unate | 0.4829 | 0.9402 | 0.1899 | 0.2545 |
+| ss_100C_1v60 | A1 -> X | combinational positive_unate | 0.4477 | 0.9080 | 0.1826 | 0.2545 |
+| ss_100C_1v60 | A10 -> X | combinational positive_unate | 0.3788 | 0.8099 | 0.1628 | 0.2673 |
+| ss_100C_1v60 | A11 -> X | combinational positive_unate | 0.3221 | 0.6610 | 0.1598 | 0.2671 |
+| ss_100C_1v60 | A12 -> X | combinational positive_unate | 0.5041 | 0.9163 | 0.2117 | 0.2332 |
+| ss_100C_1v60 | A13 -> X | combinational positive_unate | 0.4675 | 0.8839 | 0.2043 | 0.2332 |
+| ss_100C_1v60 | A14 -> X | combinational positive_unate | 0.4261 | 0.8137 | 0.1998 | 0.2332 |
+| ss_100C_1v60 | A15 -> X | combinational positive_unate | 0.3677 | 0.6650 | 0.1972 | 0.2330 |
+| ss_100C_1v60 | A2 -> X | combinational positive_unate | 0.4073 | 0.8379 | 0.1778 | 0.2545 |
+| ss_100C_1v60 | A3 -> X | combinational positive_unate | 0.3498 | 0.6877 | 0.1750 | 0.2544 |
+| ss_100C_1v60 | A4 -> X | combinational positive_unate | 0.4929 | 0.9237 | 0.2001 | 0.2407 |
+| ss_100C_1v60 | A5 -> X | combinational positive_unate | 0.4570 | 0.8914 | 0.1928 | 0.2407 |
+| ss_100C_1v60 | A6 -> X | combinational positive_unate | 0.4161 | 0.8212 | 0.1883 | 0.2407 |
+| ss_100C_1v60 | A7 -> X | combinational positive_unate | 0.3579 | 0.6713 | 0.1854 | 0.2406 |
+| ss_100C_1v60 | A8 -> X | combinational positive_unate | 0.4525 | 0.9123 | 0.1748 | 0.2674 |
+| ss_100C_1v60 | A9 -> X | combinational positive_unate | 0.4185 | 0.8801 | 0.1676 | 0.2673 |
+| ss_100C_1v60 | S0 -> X | combinational positive_unate | 0.4747 | 0.8878 | 0.1898 | 0.2528 |
+| ss_100C_1v60 | S1 -> X | combinational positive_unate | 0.4387 | 0.8540 | 0.1826 | 0.2528 |
+| ss_100C_1v60 | S10 -> X | combinational positive_unate | 0.3701 | 0.7566 | 0.1628 | 0.2651 |
+| ss_100C_1v60 | S11 -> X | combinational positive_unate | 0.3120 | 0.6037 | 0.1598 | 0.2647 |
+| ss_100C_1v60 | S12 -> X | combinational positive_unate | 0.4958 | 0.8642 | 0.2118 | 0.2324 |
+| ss_100C_1v60 | S13 -> X | combinational positive_unate | 0.4585 | 0.8307 | 0.2044 | 0.2324 |
+| ss_100C_1v60 | S14 -> X | combinational positive_unate | 0.4174 | 0.7610 | 0.1999 | 0.2324 |
 | ss_100C_1v60 | S15 -> X | combinational positive_unate | 0.3575 | 0.6076 | 0.1971 | 0.2323 |
-| ss_100C_1v60 | S2 -> X | combinational positive_unate | 0.3810 | 0.7842 | 0.1780 | 0.2527 |
+| ss_100C_1v60 | S2 -> X | combinational positive_unate | 0.3985 | 0.7842 | 0.1780 | 0.2527 |
 | ss_100C_1v60 | S3 -> X | combinational positive_unate | 0.3399 | 0.6311 | 0.1750 | 0.2525 |
-| ss_100C_1v60 | S4 -> X | combinational positive_unate | 0.4321 | 0.8713 | 0.2001 | 0.2396 |
-| ss_100C_1v60 | S5 -> X | combinational positive_unate | 0.4138 | 0.8378 | 0.1928 | 0.2396 |
-| ss_100C_1v60 | S6 -> X | combinational positive_unate | 0.3897 | 0.7681 | 0.1883 | 0.2395 |
+| ss_100C_1v60 | S4 -> X | combinational positive_unate | 0.4845 | 0.8713 | 0.2001 | 0.2396 |
+| ss_100C_1v60 | S5 -> X | combinational positive_unate | 0.4480 | 0.8378 | 0.1928 | 0.2396 |
+| ss_100C_1v60 | S6 -> X | combinational positive_unate | 0.4074 | 0.7681 | 0.1883 | 0.2395 |
 | ss_100C_1v60 | S7 -> X | combinational positive_unate | 0.3480 | 0.6146 | 0.1854 | 0.2393 |
-| ss_100C_1v60 | S8 -> X | combinational positive_unate | 0.3921 | 0.8601 | 0.1746 | 0.2651 |
-| ss_100C_1v60 | S9 -> X | combinational positive_unate | 0.3756 | 0.8263 | 0.1674 | 0.2651 |
-| ff_n40C_1v95 | A0 -> X | combinational positive_unate | 0.1974 | 0.3338 | 0.1037 | 0.0946 |
-| ff_n40C_1v95 | A1 -> X | combinational positive_unate | 0.1872 | 0.3089 | 0.1003 | 0.0939 |
-| ff_n40C_1v95 | A10 -> X | combinational positive_unate | 0.1596 | 0.2672 | 0.0887 | 0.0959 |
-| ff_n40C_1v95 | A11 -> X | combinational positive_unate | 0.1400 | 0.2135 | 0.0877 | 0.0911 |
-| ff_n40C_1v95 | A12 -> X | combinational positive_unate | 0.2117 | 0.3216 | 0.1196 | 0.0824 |
-| ff_n40C_1v95 | A13 -> X | combinational positive_unate | 0.2009 | 0.2969 | 0.1162 | 0.0822 |
-| ff_n40C_1v95 | A14 -> X | combinational positive_unate | 0.1869 | 0.2668 | 0.1145 | 0.0815 |
-| ff_n40C_1v95 | A15 -> X | combinational positive_unate | 0.1668 | 0.2152 | 0.1137 | 0.0796 |
-| ff_n40C_1v95 | A2 -> X | combinational positive_unate | 0.1738 | 0.2782 | 0.0983 | 0.0923 |
-| ff_n40C_1v95 | A3 -> X | combinational positive_unate | 0.1540 | 0.2241 | 0.0974 | 0.0881 |
-| ff_n40C_1v95 | A4 -> X | combinational positive_unate | 0.2042 | 0.3266 | 0.1115 | 0.0875 |
-| ff_n40C_1v95 | A5 -> X | combinational positive_unate | 0.1937 | 0.3018 | 0.1082 | 0.0871 |
-| ff_n40C_1v95 | A6 -> X | combinational positive_unate | 0.1800 | 0.2714 | 0.1063 | 0.0859 |
-| ff_n40C_1v95 | A7 -> X | combinational positive_unate | 0.1600 | 0.2183 | 0.1053 | 0.0829 |
-| ff_n40C_1v95 | A8 -> X | combinational positive_unate | 0.1824 | 0.3228 | 0.0942 | 0.0985 |
-| ff_n40C_1v95 | A9 -> X | combinational positive_unate | 0.1728 | 0.2979 | 0.0908 | 0.0977 |
-| ff_n40C_1v95 | S0 -> X | combinational positive_unate | 0.1769 | 0.3913 | 0.1037 | 0.1028 |
-| ff_n40C_1v95 | S1 -> X | combinational positive_unate | 0.1730 | 0.3722 | 0.1007 | 0.1027 |
-| ff_n40C_1v95 | S10 -> X | combinational positive_unate | 0.1519 | 0.3235 | 0.0888 | 0.1068 |
+| ss_100C_1v60 | S8 -> X | combinational positive_unate | 0.4443 | 0.8601 | 0.1748 | 0.2651 |
+| ss_100C_1v60 | S9 -> X | combinational positive_unate | 0.4095 | 0.8263 | 0.1675 | 0.2651 |
+| ff_n40C_1v95 | A0 -> X | combinational positive_unate | 0.1974 | 0.4179 | 0.1038 | 0.1047 |
+| ff_n40C_1v95 | A1 -> X | combinational positive_unate | 0.1872 | 0.3995 | 0.1007 | 0.1047 |
+| ff_n40C_1v95 | A10 -> X | combinational positive_unate | 0.1596 | 0.3505 | 0.0888 | 0.1090 |
+| ff_n40C_1v95 | A11 -> X | combinational positive_unate | 0.1402 | 0.2793 | 0.0877 | 0.1088 |
+| ff_n40C_1v95 | A12 -> X | combinational positive_unate | 0.2117 | 0.4021 | 0.1199 | 0.0889 |
+| ff_n40C_1v95 | A13 -> X | combinational positive_unate | 0.2009 | 0.3837 | 0.1168 | 0.0889 |
+| ff_n40C_1v95 | A14 -> X | combinational positive_unate | 0.1869 | 0.3485 | 0.1149 | 0.0890 |
+| ff_n40C_1v95 | A15 -> X | combinational positive_unate | 0.1668 | 0.2774 | 0.1139 | 0.0889 |
+| ff_n40C_1v95 | A2 -> X | combinational positive_unate | 0.1738 | 0.3644 | 0.0986 | 0.1047 |
+| ff_n40C_1v95 | A3 -> X | combinational positive_unate | 0.1541 | 0.2926 | 0.0976 | 0.1044 |
+| ff_n40C_1v95 | A4 -> X | combinational positive_unate | 0.2042 | 0.4088 | 0.1116 | 0.0958 |
+| ff_n40C_1v95 | A5 -> X | combinational positive_unate | 0.1937 | 0.3904 | 0.1086 | 0.0958 |
+| ff_n40C_1v95 | A6 -> X | combinational positive_unate | 0.1800 | 0.3552 | 0.1065 | 0.0958 |
+| ff_n40C_1v95 | A7 -> X | combinational positive_unate | 0.1600 | 0.2836 | 0.1056 | 0.0956 |
+| ff_n40C_1v95 | A8 -> X | combinational positive_unate | 0.1824 | 0.4040 | 0.0943 | 0.1090 |
+| ff_n40C_1v95 | A9 -> X | combinational positive_unate | 0.1728 | 0.3857 | 0.0909 | 0.1091 |
+| ff_n40C_1v95 | S0 -> X | combinational positive_unate | 0.1964 | 0.3913 | 0.1038 | 0.1028 |
+| ff_n40C_1v95 | S1 -> X | combinational positive_unate | 0.1859 | 0.3722 | 0.1007 | 0.1027 |
+| ff_n40C_1v95 | S10 -> X | combinational positive_unate | 0.1583 | 0.3235 | 0.0888 | 0.1068 |
 | ff_n40C_1v95 | S11 -> X | combinational positive_unate | 0.1385 | 0.2512 | 0.0877 | 0.1062 |
-| ff_n40C_1v95 | S12 -> X | combinational positive_unate | 0.1906 | 0.3759 | 0.1199 | 0.0877 |
-| ff_n40C_1v95 | S13 -> X | combinational positive_unate | 0.1862 | 0.3569 | 0.1168 | 0.0877 |
-| ff_n40C_1v95 | S14 -> X | combinational positive_unate | 0.1788 | 0.3220 | 0.1149 | 0.0877 |
-| ff_n40C_1v95 | S15 -> X | combinational positive_unate | 0.1649 | 0.2494 | 0.1139 | 0.0874 |
-| ff_n40C_1v95 | S2 -> X | combinational positive_unate | 0.1660 | 0.3372 | 0.0986 | 0.1027 |
+| ff_n40C_1v95 | S12 -> X | combinational positive_unate | 0.2106 | 0.3759 | 0.1199 | 0.0877 |
+| ff_n40C_1v95 | S13 -> X | combinational positive_unate | 0.1995 | 0.3569 | 0.1168 | 0.0877 |
+| ff_n40C_1v95 | S14 -> X | combinational positive_unate | 0.1857 | 0.3220 | 0.1149 | 0.0877 |
+| ff_n40C_1v95 | S15 -> X | combinational positive_unate | 0.1651 | 0.2494 | 0.1139 | 0.0874 |
+| ff_n40C_1v95 | S2 -> X | combinational positive_unate | 0.1725 | 0.3372 | 0.0986 | 0.1027 |
 | ff_n40C_1v95 | S3 -> X | combinational positive_unate | 0.1525 | 0.2647 | 0.0976 | 0.1023 |
-| ff_n40C_1v95 | S4 -> X | combinational positive_unate | 0.1834 | 0.3823 | 0.1116 | 0.0941 |
-| ff_n40C_1v95 | S5 -> X | combinational positive_unate | 0.1792 | 0.3633 | 0.1086 | 0.0941 |
-| ff_n40C_1v95 | S6 -> X | combinational positive_unate | 0.1720 | 0.3283 | 0.1066 | 0.0941 |
-| ff_n40C_1v95 | S7 -> X | combinational positive_unate | 0.1583 | 0.2556 | 0.1056 | 0.0938 |
-| ff_n40C_1v95 | S8 -> X | combinational positive_unate | 0.1621 | 0.3776 | 0.0938 | 0.1068 |
-| ff_n40C_1v95 | S9 -> X | combinational positive_unate | 0.1586 | 0.3585 | 0.0909 | 0.1068 |
+| ff_n40C_1v95 | S4 -> X | combinational positive_unate | 0.2032 | 0.3823 | 0.1116 | 0.0941 |
+| ff_n40C_1v95 | S5 -> X | combinational positive_unate | 0.1924 | 0.3633 | 0.1086 | 0.0941 |
+| ff_n40C_1v95 | S6 -> X | combinational positive_unate | 0.1787 | 0.3283 | 0.1066 | 0.0941 |
+| ff_n40C_1v95 | S7 -> X | combinational positive_unate | 0.1584 | 0.2556 | 0.1056 | 0.0938 |
+| ff_n40C_1v95 | S8 -> X | combinational positive_unate | 0.1814 | 0.3776 | 0.0942 | 0.1068 |
+| ff_n40C_1v95 | S9 -> X | combinational positive_unate | 0.1714 | 0.3585 | 0.0909 | 0.1068 |
 
 ## Power
 
@@ -161,9 +161,9 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.007191 | !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106421, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0106792, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0106806, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106811, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106809, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106809, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106809, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106807, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106792, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.005503, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.00049865, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.000447453, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.000428133, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.00555473, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.000550483, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000497514, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000476694, !A0&!A1&!A2&!A3&!A4&!A5&!A6&A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00550417, !A0&!A1&!A2&!A3&!A4&!A5&A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000500585, !A0&!A1&!A2&!A3&!A4&A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000450027, !A0&!A1&!A2&!A3&A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000429594, !A0&!A1&!A2&A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00550774, !A0&!A1&A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00050341, !A0&A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000450452, !A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114276, A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000430741, A0&!A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&!A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&!A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&A3&!A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114271, A0&A1&A2&A3&A4&!A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114269, A0&A1&A2&A3&A4&A5&!A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.011427, A0&A1&A2&A3&A4&A5&A6&!A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114269, A0&A1&A2&A3&A4&A5&A6&A7&!A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114281, A0&A1&A2&A3&A4&A5&A6&A7&A8&!A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&!A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&!A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&!A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0114266, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&!A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0114266, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.011427, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.011427, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114386, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.00609923, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.00376895, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0038727, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.00396563, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.00615185, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.00382044, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00392466, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00401544, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0061013, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00376976, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00387632, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00396765, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00610473, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00377309, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0038778, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00396862 | X(A0): 0.02887 / 0.02794; X(A1): 0.02551 / 0.02480; X(A10): 0.02063 / 0.01933; X(A11): 0.01680 / 0.01600; X(A12): 0.03027 / 0.03070; X(A13): 0.02692 / 0.02756; X(A14): 0.02411 / 0.02444; X(A15): 0.02018 / 0.02104; X(A2): 0.02274 / 0.02158; X(A3): 0.01888 / 0.01831; X(A4): 0.02916 / 0.02953; X(A5): 0.02581 / 0.02633; X(A6): 0.02303 / 0.02312; X(A7): 0.01908 / 0.01990; X(A8): 0.02676 / 0.02569; X(A9): 0.02340 / 0.02255; X(S0): 0.02731 / 0.02206; X(S1): 0.02462 / 0.02005; X(S10): 0.02019 / 0.01607; X(S11): 0.01686 / 0.01399; X(S12): 0.02872 / 0.02482; X(S13): 0.02593 / 0.02287; X(S14): 0.02363 / 0.02108; X(S15): 0.02024 / 0.01903; X(S2): 0.02229 / 0.01826; X(S3): 0.01897 / 0.01619; X(S4): 0.02763 / 0.02356; X(S5): 0.02485 / 0.02163; X(S6): 0.02256 / 0.01983; X(S7): 0.01918 / 0.01779; X(S8): 0.02523 / 0.01983; X(S9): 0.02246 / 0.01785 |
-| ss_100C_1v60 | 0.028297 | !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0251511, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0266134, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0266098, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266094, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266098, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266096, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266096, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266096, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266131, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0253421, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0305994, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0331533, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0395605, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0210404, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0262967, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0288479, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0352561, !A0&!A1&!A2&!A3&!A4&!A5&!A6&A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0235331, !A0&!A1&!A2&!A3&!A4&!A5&A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0287917, !A0&!A1&!A2&!A3&!A4&A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0313436, !A0&!A1&!A2&!A3&A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0377528, !A0&!A1&!A2&A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0217846, !A0&!A1&A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0270408, !A0&A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0295921, !A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268807, A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0360004, A0&!A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&!A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&A2&!A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&A2&A3&!A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268806, A0&A1&A2&A3&A4&!A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268804, A0&A1&A2&A3&A4&A5&!A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268804, A0&A1&A2&A3&A4&A5&A6&!A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268804, A0&A1&A2&A3&A4&A5&A6&A7&!A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268807, A0&A1&A2&A3&A4&A5&A6&A7&A8&!A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&!A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0268807, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&!A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&!A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0268806, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&!A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0268845, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0268804, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0268804, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.02544, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0255583, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0312865, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0338548, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0402699, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0212572, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0269842, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0295521, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0359672, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0237493, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0294773, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0320457, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0384613, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0220013, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0277283, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0302962, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0367115 | X(A0): 0.02394 / 0.02222; X(A1): 0.02105 / 0.01982; X(A10): 0.01681 / 0.01567; X(A11): 0.01349 / 0.01315; X(A12): 0.02532 / 0.02420; X(A13): 0.02241 / 0.02183; X(A14): 0.01998 / 0.01941; X(A15): 0.01663 / 0.01691; X(A2): 0.01866 / 0.01740; X(A3): 0.01532 / 0.01492; X(A4): 0.02431 / 0.02336; X(A5): 0.02144 / 0.02095; X(A6): 0.01901 / 0.01852; X(A7): 0.01562 / 0.01603; X(A8): 0.02213 / 0.02048; X(A9): 0.01922 / 0.01808; X(S0): 0.02267 / 0.01774; X(S1): 0.02027 / 0.01620; X(S10): 0.01642 / 0.01312; X(S11): 0.01357 / 0.01161; X(S12): 0.02401 / 0.01974; X(S13): 0.02155 / 0.01824; X(S14): 0.01956 / 0.01687; X(S15): 0.01665 / 0.01530; X(S2): 0.01828 / 0.01483; X(S3): 0.01537 / 0.01329; X(S4): 0.02302 / 0.01883; X(S5): 0.02056 / 0.01734; X(S6): 0.01859 / 0.01597; X(S7): 0.01570 / 0.01441; X(S8): 0.02084 / 0.01600; X(S9): 0.01847 / 0.01449 |
-| ff_n40C_1v95 | 0.021289 | !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339033, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0339034, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0339059, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.033904, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.033904, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339034, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339034, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339034, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.033904, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339059, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0169555, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.00048113, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.000350476, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.000314213, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0169581, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.000479398, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000352966, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000319314, !A0&!A1&!A2&!A3&!A4&!A5&!A6&A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0169552, !A0&!A1&!A2&!A3&!A4&!A5&A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000473985, !A0&!A1&!A2&!A3&!A4&A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000346687, !A0&!A1&!A2&!A3&A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000311345, !A0&!A1&!A2&A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0169563, !A0&!A1&A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00048021, !A0&A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000356362, !A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339399, A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000322711, A0&!A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&!A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&!A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&A3&!A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339395, A0&A1&A2&A3&A4&!A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339396, A0&A1&A2&A3&A4&A5&!A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339395, A0&A1&A2&A3&A4&A5&A6&!A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339394, A0&A1&A2&A3&A4&A5&A6&A7&!A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339399, A0&A1&A2&A3&A4&A5&A6&A7&A8&!A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&!A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&!A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&!A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0339395, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&!A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0339401, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0339396, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0339396, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339401, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0169841, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.00909497, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.00928938, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.00946001, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0169868, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0091004, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00929003, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00946658, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0169838, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0090914, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00928256, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00945727, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.016985, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0090994, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00928992, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00946646 | X(A0): 0.03245 / 0.03258; X(A1): 0.02875 / 0.02868; X(A10): 0.02348 / 0.02206; X(A11): 0.01928 / 0.01798; X(A12): 0.03377 / 0.03606; X(A13): 0.03008 / 0.03215; X(A14): 0.02695 / 0.02828; X(A15): 0.02268 / 0.02418; X(A2): 0.02576 / 0.02480; X(A3): 0.02149 / 0.02078; X(A4): 0.03262 / 0.03448; X(A5): 0.02892 / 0.03057; X(A6): 0.02589 / 0.02667; X(A7): 0.02154 / 0.02265; X(A8): 0.03020 / 0.02985; X(A9): 0.02651 / 0.02595; X(S0): 0.03078 / 0.02556; X(S1): 0.02775 / 0.02308; X(S10): 0.02301 / 0.01817; X(S11): 0.01940 / 0.01563; X(S12): 0.03204 / 0.02899; X(S13): 0.02899 / 0.02656; X(S14): 0.02648 / 0.02434; X(S15): 0.02278 / 0.02183; X(S2): 0.02529 / 0.02085; X(S3): 0.02163 / 0.01836; X(S4): 0.03092 / 0.02740; X(S5): 0.02788 / 0.02498; X(S6): 0.02539 / 0.02276; X(S7): 0.02170 / 0.02024; X(S8): 0.02857 / 0.02284; X(S9): 0.02550 / 0.02039 |
+| tt_025C_1v80 | 0.007191 | !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106421, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0106792, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0106806, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106811, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106809, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106809, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106809, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106807, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106804, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0106792, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.005503, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.00049865, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.000447453, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.000428133, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.00555473, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.000550483, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000497514, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000476694, !A0&!A1&!A2&!A3&!A4&!A5&!A6&A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00550417, !A0&!A1&!A2&!A3&!A4&!A5&A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000500585, !A0&!A1&!A2&!A3&!A4&A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000450027, !A0&!A1&!A2&!A3&A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000429594, !A0&!A1&!A2&A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00550774, !A0&!A1&A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00050341, !A0&A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000450452, !A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114276, A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000430741, A0&!A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&!A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&!A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&A3&!A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114271, A0&A1&A2&A3&A4&!A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114269, A0&A1&A2&A3&A4&A5&!A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.011427, A0&A1&A2&A3&A4&A5&A6&!A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114269, A0&A1&A2&A3&A4&A5&A6&A7&!A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114281, A0&A1&A2&A3&A4&A5&A6&A7&A8&!A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&!A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&!A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0114273, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&!A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0114266, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&!A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0114266, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.011427, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.011427, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0114386, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.00609923, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.00376895, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0038727, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.00396563, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.00615185, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.00382044, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00392466, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00401544, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0061013, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00376976, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00387632, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00396765, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00610473, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00377309, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0038778, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00396862 | X(A0): 0.02887 / 0.02794; X(A1): 0.02551 / 0.02480; X(A10): 0.02063 / 0.01933; X(A11): 0.01687 / 0.01600; X(A12): 0.03027 / 0.03070; X(A13): 0.02692 / 0.02756; X(A14): 0.02411 / 0.02444; X(A15): 0.02023 / 0.02104; X(A2): 0.02274 / 0.02158; X(A3): 0.01894 / 0.01831; X(A4): 0.02916 / 0.02953; X(A5): 0.02581 / 0.02633; X(A6): 0.02303 / 0.02312; X(A7): 0.01913 / 0.01990; X(A8): 0.02676 / 0.02569; X(A9): 0.02340 / 0.02255; X(S0): 0.02891 / 0.02620; X(S1): 0.02558 / 0.02295; X(S10): 0.02068 / 0.01750; X(S11): 0.01686 / 0.01409; X(S12): 0.03031 / 0.02895; X(S13): 0.02696 / 0.02568; X(S14): 0.02414 / 0.02254; X(S15): 0.02024 / 0.01911; X(S2): 0.02284 / 0.01978; X(S3): 0.01897 / 0.01638; X(S4): 0.02922 / 0.02770; X(S5): 0.02585 / 0.02443; X(S6): 0.02301 / 0.02129; X(S7): 0.01918 / 0.01787; X(S8): 0.02677 / 0.02393; X(S9): 0.02345 / 0.02064 |
+| ss_100C_1v60 | 0.028297 | !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0251511, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0266134, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0266098, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266094, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266097, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266098, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266096, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266096, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266096, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0266131, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0253421, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0305994, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0331533, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0395605, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0210404, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0262967, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0288479, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0352561, !A0&!A1&!A2&!A3&!A4&!A5&!A6&A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0235331, !A0&!A1&!A2&!A3&!A4&!A5&A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0287917, !A0&!A1&!A2&!A3&!A4&A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0313436, !A0&!A1&!A2&!A3&A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0377528, !A0&!A1&!A2&A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0217846, !A0&!A1&A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0270408, !A0&A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0295921, !A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268807, A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0360004, A0&!A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&!A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&A2&!A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&A2&A3&!A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268806, A0&A1&A2&A3&A4&!A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268804, A0&A1&A2&A3&A4&A5&!A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268804, A0&A1&A2&A3&A4&A5&A6&!A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268804, A0&A1&A2&A3&A4&A5&A6&A7&!A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268807, A0&A1&A2&A3&A4&A5&A6&A7&A8&!A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&!A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0268807, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&!A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0268808, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&!A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0268806, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&!A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0268845, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0268804, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0268804, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.02544, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0255583, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0312865, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0338548, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0402699, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0212572, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0269842, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0295521, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0359672, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0237493, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0294773, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0320457, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0384613, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0220013, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0277283, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0302962, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0367115 | X(A0): 0.02394 / 0.02222; X(A1): 0.02105 / 0.01982; X(A10): 0.01681 / 0.01567; X(A11): 0.01360 / 0.01315; X(A12): 0.02532 / 0.02420; X(A13): 0.02241 / 0.02183; X(A14): 0.01998 / 0.01941; X(A15): 0.01665 / 0.01691; X(A2): 0.01866 / 0.01740; X(A3): 0.01541 / 0.01492; X(A4): 0.02431 / 0.02336; X(A5): 0.02144 / 0.02095; X(A6): 0.01901 / 0.01852; X(A7): 0.01565 / 0.01603; X(A8): 0.02213 / 0.02048; X(A9): 0.01922 / 0.01808; X(S0): 0.02395 / 0.02090; X(S1): 0.02110 / 0.01838; X(S10): 0.01692 / 0.01424; X(S11): 0.01357 / 0.01166; X(S12): 0.02534 / 0.02286; X(S13): 0.02241 / 0.02037; X(S14): 0.02004 / 0.01799; X(S15): 0.01665 / 0.01539; X(S2): 0.01869 / 0.01598; X(S3): 0.01541 / 0.01341; X(S4): 0.02433 / 0.02199; X(S5): 0.02142 / 0.01948; X(S6): 0.01909 / 0.01710; X(S7): 0.01570 / 0.01450; X(S8): 0.02212 / 0.01912; X(S9): 0.01928 / 0.01662 |
+| ff_n40C_1v95 | 0.021289 | !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339033, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0339034, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0339059, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.033904, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.033904, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339034, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339034, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339034, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.033904, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339035, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339059, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0169555, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.00048113, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.000350476, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.000314213, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0169581, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.000479398, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000352966, !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000319314, !A0&!A1&!A2&!A3&!A4&!A5&!A6&A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0169552, !A0&!A1&!A2&!A3&!A4&!A5&A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000473985, !A0&!A1&!A2&!A3&!A4&A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000346687, !A0&!A1&!A2&!A3&A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000311345, !A0&!A1&!A2&A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0169563, !A0&!A1&A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00048021, !A0&A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000356362, !A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339399, A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!A8&!A9&!A10&!A11&!A12&!A13&!A14&!A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.000322711, A0&!A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&!A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&!A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&A3&!A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339395, A0&A1&A2&A3&A4&!A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339396, A0&A1&A2&A3&A4&A5&!A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339395, A0&A1&A2&A3&A4&A5&A6&!A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339394, A0&A1&A2&A3&A4&A5&A6&A7&!A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339399, A0&A1&A2&A3&A4&A5&A6&A7&A8&!A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&!A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&!A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0339397, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&!A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.0339395, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&!A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.0339401, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&!A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.0339396, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&!A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0339396, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0339401, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&S15: 0.0169841, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&S14&!S15: 0.00909497, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&S13&!S14&!S15: 0.00928938, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&S12&!S13&!S14&!S15: 0.00946001, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&S11&!S12&!S13&!S14&!S15: 0.0169868, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&S10&!S11&!S12&!S13&!S14&!S15: 0.0091004, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00929003, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00946658, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&!S6&S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0169838, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&!S5&S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0090914, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&!S4&S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00928256, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&!S3&S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00945727, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&!S2&S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.016985, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&!S1&S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.0090994, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&!S0&S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00928992, A0&A1&A2&A3&A4&A5&A6&A7&A8&A9&A10&A11&A12&A13&A14&A15&S0&!S1&!S2&!S3&!S4&!S5&!S6&!S7&!S8&!S9&!S10&!S11&!S12&!S13&!S14&!S15: 0.00946646 | X(A0): 0.03245 / 0.03258; X(A1): 0.02875 / 0.02868; X(A10): 0.02348 / 0.02206; X(A11): 0.01938 / 0.01798; X(A12): 0.03377 / 0.03606; X(A13): 0.03008 / 0.03215; X(A14): 0.02695 / 0.02828; X(A15): 0.02272 / 0.02418; X(A2): 0.02576 / 0.02480; X(A3): 0.02158 / 0.02078; X(A4): 0.03262 / 0.03448; X(A5): 0.02892 / 0.03057; X(A6): 0.02589 / 0.02667; X(A7): 0.02163 / 0.02265; X(A8): 0.03020 / 0.02985; X(A9): 0.02651 / 0.02595; X(S0): 0.03245 / 0.03054; X(S1): 0.02881 / 0.02649; X(S10): 0.02356 / 0.01990; X(S11): 0.01940 / 0.01572; X(S12): 0.03380 / 0.03396; X(S13): 0.03016 / 0.02997; X(S14): 0.02704 / 0.02611; X(S15): 0.02278 / 0.02194; X(S2): 0.02580 / 0.02266; X(S3): 0.02163 / 0.01850; X(S4): 0.03264 / 0.03239; X(S5): 0.02897 / 0.02838; X(S6): 0.02593 / 0.02453; X(S7): 0.02170 / 0.02037; X(S8): 0.03022 / 0.02777; X(S9): 0.02657 / 0.02374 |
 
 ## Layout
 

@@ -11,8 +11,8 @@ Topologically compressed flip-flop (TCFF), positive edge, 21 transistors of whic
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
 |---|---|---|---|---|
-| D | input | 0.002012 | 0.001978 | 0.002035 |
-| CLK | input | 0.002531 | 0.002472 | 0.002569 |
+| D | input | 0.002225 | 0.002187 | 0.002258 |
+| CLK | input | 0.002533 | 0.002472 | 0.002572 |
 | Q | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
 | VPB, VNB | nwell, pwell | | | |
@@ -28,18 +28,18 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 
 | corner | arc | type | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | CLK -> CLK | min_pulse_width | 0.2037 | 0.4688 | - | - |
+| tt_025C_1v80 | CLK -> CLK | min_pulse_width | 0.1684 | 0.5237 | - | - |
 | tt_025C_1v80 | CLK -> D | setup_rising | 0.4493 | 0.4368 | - | - |
 | tt_025C_1v80 | CLK -> D | hold_rising | -0.3037 | -0.1434 | - | - |
-| tt_025C_1v80 | CLK -> Q | rising_edge non_unate | 0.2267 | 0.2530 | 0.0833 | 0.0433 |
-| ss_100C_1v60 | CLK -> CLK | min_pulse_width | 0.3114 | 0.6919 | - | - |
+| tt_025C_1v80 | CLK -> Q | rising_edge non_unate | 0.2266 | 0.2573 | 0.0831 | 0.0432 |
+| ss_100C_1v60 | CLK -> CLK | min_pulse_width | 0.2949 | 0.8452 | - | - |
 | ss_100C_1v60 | CLK -> D | setup_rising | 0.6959 | 0.7173 | - | - |
 | ss_100C_1v60 | CLK -> D | hold_rising | -0.4652 | -0.2095 | - | - |
-| ss_100C_1v60 | CLK -> Q | rising_edge non_unate | 0.3880 | 0.5118 | 0.1243 | 0.0654 |
-| ff_n40C_1v95 | CLK -> CLK | min_pulse_width | 0.1560 | 0.3665 | - | - |
+| ss_100C_1v60 | CLK -> Q | rising_edge non_unate | 0.3882 | 0.4279 | 0.1243 | 0.0653 |
+| ff_n40C_1v95 | CLK -> CLK | min_pulse_width | 0.1092 | 0.3789 | - | - |
 | ff_n40C_1v95 | CLK -> D | setup_rising | 0.3305 | 0.3113 | - | - |
 | ff_n40C_1v95 | CLK -> D | hold_rising | -0.2235 | -0.1118 | - | - |
-| ff_n40C_1v95 | CLK -> Q | rising_edge non_unate | 0.1571 | 0.1791 | 0.0681 | 0.0327 |
+| ff_n40C_1v95 | CLK -> Q | rising_edge non_unate | 0.1571 | 0.1803 | 0.0684 | 0.0328 |
 
 ## Power
 
@@ -47,9 +47,9 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.008967 | !D&!CLK&!Q: 0.00855107, !D&!CLK&Q: 0.0060767, !D&CLK&!Q: 0.00853857, !D&CLK&Q: 0.00762771, D&!CLK&!Q: 0.0124268, D&!CLK&Q: 0.00989638, D&CLK&!Q: 0.00872948, D&CLK&Q: 0.00988555 | CLK(-): -0.00373 / 0.00372; D(-): 0.01836 / 0.02674; Q(CLK): 0.03305 / 0.01708 |
-| ss_100C_1v60 | 0.026784 | !D&!CLK&!Q: 0.0242021, !D&!CLK&Q: 0.0303426, !D&CLK&!Q: 0.0239653, !D&CLK&Q: 0.035872, D&!CLK&!Q: 0.0232234, D&!CLK&Q: 0.0227417, D&CLK&!Q: 0.0313429, D&CLK&Q: 0.0225848 | CLK(-): -0.00291 / 0.00290; D(-): 0.01462 / 0.02141; Q(CLK): 0.02669 / 0.02032 |
-| ff_n40C_1v95 | 0.027271 | !D&!CLK&!Q: 0.0283509, !D&!CLK&Q: 0.0189156, !D&CLK&!Q: 0.0283508, !D&CLK&Q: 0.0196182, D&!CLK&!Q: 0.0376303, D&!CLK&Q: 0.0281913, D&CLK&!Q: 0.0289163, D&CLK&Q: 0.0281906 | CLK(-): -0.00440 / 0.00439; D(-): 0.02157 / 0.03081; Q(CLK): 0.03792 / 0.01923 |
+| tt_025C_1v80 | 0.008967 | !D&!CLK&!Q: 0.00855107, !D&!CLK&Q: 0.0060767, !D&CLK&!Q: 0.00853857, !D&CLK&Q: 0.00762771, D&!CLK&!Q: 0.0124268, D&!CLK&Q: 0.00989638, D&CLK&!Q: 0.00872948, D&CLK&Q: 0.00988555 | CLK(-): -0.00366 / 0.00379; D(-): 0.03621 / 0.04724; Q(CLK): 0.03305 / 0.01685 |
+| ss_100C_1v60 | 0.026784 | !D&!CLK&!Q: 0.0242021, !D&!CLK&Q: 0.0303426, !D&CLK&!Q: 0.0239653, !D&CLK&Q: 0.035872, D&!CLK&!Q: 0.0232234, D&!CLK&Q: 0.0227417, D&CLK&!Q: 0.0313429, D&CLK&Q: 0.0225848 | CLK(-): -0.00287 / 0.00296; D(-): 0.02791 / 0.03768; Q(CLK): 0.02667 / 0.01368 |
+| ff_n40C_1v95 | 0.027271 | !D&!CLK&!Q: 0.0283509, !D&!CLK&Q: 0.0189156, !D&CLK&!Q: 0.0283508, !D&CLK&Q: 0.0196182, D&!CLK&!Q: 0.0376303, D&!CLK&Q: 0.0281913, D&CLK&!Q: 0.0289163, D&CLK&Q: 0.0281906 | CLK(-): -0.00432 / 0.00446; D(-): 0.04297 / 0.05463; Q(CLK): 0.03790 / 0.01926 |
 
 ## Layout
 

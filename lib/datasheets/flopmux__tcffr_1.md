@@ -11,9 +11,9 @@ Topologically compressed flip-flop (TCFF) with asynchronous active-low reset, po
 
 | pin | direction | C tt_025C_1v80 (pF) | C ss_100C_1v60 (pF) | C ff_n40C_1v95 (pF) |
 |---|---|---|---|---|
-| D | input | 0.001901 | 0.001875 | 0.001921 |
-| CLK | input | 0.002682 | 0.002620 | 0.002723 |
-| RESET_B | input | 0.002888 | 0.002796 | 0.002965 |
+| D | input | 0.002231 | 0.002187 | 0.002261 |
+| CLK | input | 0.002694 | 0.002633 | 0.002734 |
+| RESET_B | input | 0.002966 | 0.002867 | 0.003041 |
 | Q | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
 | VPB, VNB | nwell, pwell | | | |
@@ -29,30 +29,30 @@ Tables read at input transition 0.05 ns and output load 0.005 pF (bilinear inter
 
 | corner | arc | type | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | CLK -> CLK | min_pulse_width | 0.2602 | 0.4573 | - | - |
+| tt_025C_1v80 | CLK -> CLK | min_pulse_width | 0.2326 | 0.5141 | - | - |
 | tt_025C_1v80 | CLK -> D | setup_rising | 0.4793 | 0.4445 | - | - |
 | tt_025C_1v80 | CLK -> D | hold_rising | -0.3198 | -0.1383 | - | - |
-| tt_025C_1v80 | CLK -> Q | rising_edge non_unate | 0.3029 | 0.3353 | 0.0985 | 0.0530 |
+| tt_025C_1v80 | CLK -> Q | rising_edge non_unate | 0.3027 | 0.3406 | 0.0984 | 0.0530 |
 | tt_025C_1v80 | RESET_B -> Q | clear positive_unate | - | 0.3636 | - | 0.0832 |
 | tt_025C_1v80 | CLK -> RESET_B | recovery_rising | 0.4803 | - | - | - |
 | tt_025C_1v80 | CLK -> RESET_B | removal_rising | -0.3982 | - | - | - |
-| tt_025C_1v80 | RESET_B -> RESET_B | min_pulse_width | - | 0.3625 | - | - |
-| ss_100C_1v60 | CLK -> CLK | min_pulse_width | 0.4257 | 0.6589 | - | - |
+| tt_025C_1v80 | RESET_B -> RESET_B | min_pulse_width | - | 0.3594 | - | - |
+| ss_100C_1v60 | CLK -> CLK | min_pulse_width | 0.4196 | 0.8276 | - | - |
 | ss_100C_1v60 | CLK -> D | setup_rising | 0.7460 | 0.7251 | - | - |
 | ss_100C_1v60 | CLK -> D | hold_rising | -0.5093 | -0.1991 | - | - |
-| ss_100C_1v60 | CLK -> Q | rising_edge non_unate | 0.5342 | 0.6858 | 0.1519 | 0.0801 |
+| ss_100C_1v60 | CLK -> Q | rising_edge non_unate | 0.5343 | 0.5794 | 0.1518 | 0.0798 |
 | ss_100C_1v60 | RESET_B -> Q | clear positive_unate | - | 0.5923 | - | 0.1282 |
 | ss_100C_1v60 | CLK -> RESET_B | recovery_rising | 0.7452 | - | - | - |
 | ss_100C_1v60 | CLK -> RESET_B | removal_rising | -0.6235 | - | - | - |
-| ss_100C_1v60 | RESET_B -> RESET_B | min_pulse_width | - | 0.5779 | - | - |
-| ff_n40C_1v95 | CLK -> CLK | min_pulse_width | 0.1883 | 0.3591 | - | - |
+| ss_100C_1v60 | RESET_B -> RESET_B | min_pulse_width | - | 0.5777 | - | - |
+| ff_n40C_1v95 | CLK -> CLK | min_pulse_width | 0.1476 | 0.3733 | - | - |
 | ff_n40C_1v95 | CLK -> D | setup_rising | 0.3479 | 0.3208 | - | - |
 | ff_n40C_1v95 | CLK -> D | hold_rising | -0.2289 | -0.1101 | - | - |
-| ff_n40C_1v95 | CLK -> Q | rising_edge non_unate | 0.2030 | 0.2321 | 0.0778 | 0.0401 |
+| ff_n40C_1v95 | CLK -> Q | rising_edge non_unate | 0.2030 | 0.2339 | 0.0778 | 0.0401 |
 | ff_n40C_1v95 | RESET_B -> Q | clear positive_unate | - | 0.2560 | - | 0.0619 |
 | ff_n40C_1v95 | CLK -> RESET_B | recovery_rising | 0.3490 | - | - | - |
 | ff_n40C_1v95 | CLK -> RESET_B | removal_rising | -0.2860 | - | - | - |
-| ff_n40C_1v95 | RESET_B -> RESET_B | min_pulse_width | - | 0.2744 | - | - |
+| ff_n40C_1v95 | RESET_B -> RESET_B | min_pulse_width | - | 0.2589 | - | - |
 
 ## Power
 
@@ -60,9 +60,9 @@ Leakage in nW; internal energy per output transition in pJ (capacitive_load_unit
 
 | corner | leakage (average) | leakage by state | internal energy rise / fall |
 |---|---|---|---|
-| tt_025C_1v80 | 0.011844 | !D&!CLK&!RESET_B&!Q: 0.00846543, !D&!CLK&RESET_B&!Q: 0.00855129, !D&!CLK&RESET_B&Q: 0.0101305, !D&CLK&!RESET_B&!Q: 0.00848949, !D&CLK&RESET_B&!Q: 0.00853904, !D&CLK&RESET_B&Q: 0.0156617, D&!CLK&!RESET_B&!Q: 0.00850307, D&!CLK&RESET_B&!Q: 0.01648, D&!CLK&RESET_B&Q: 0.0180025, D&CLK&!RESET_B&!Q: 0.00852698, D&CLK&RESET_B&!Q: 0.0127835, D&CLK&RESET_B&Q: 0.0179912 | CLK(-): -0.00391 / 0.00394; D(-): 0.01304 / 0.01830; Q(CLK): 0.04080 / 0.02110; Q(RESET_B): - / 0.07399; RESET_B(-): 0.00895 / 0.01719 |
-| ss_100C_1v60 | 0.028178 | !D&!CLK&!RESET_B&!Q: 0.0238724, !D&!CLK&RESET_B&!Q: 0.0238876, !D&!CLK&RESET_B&Q: 0.0344315, !D&CLK&!RESET_B&!Q: 0.023632, !D&CLK&RESET_B&!Q: 0.023643, !D&CLK&RESET_B&Q: 0.0390974, D&!CLK&!RESET_B&!Q: 0.0264807, D&!CLK&RESET_B&!Q: 0.024831, D&!CLK&RESET_B&Q: 0.0287526, D&CLK&!RESET_B&!Q: 0.0262305, D&CLK&RESET_B&!Q: 0.0347088, D&CLK&RESET_B&Q: 0.0285659 | CLK(-): -0.00306 / 0.00309; D(-): 0.01028 / 0.01456; Q(CLK): 0.03318 / 0.02433; Q(RESET_B): - / 0.05865; RESET_B(-): 0.00712 / 0.01353 |
-| ff_n40C_1v95 | 0.034581 | !D&!CLK&!RESET_B&!Q: 0.0283469, !D&!CLK&RESET_B&!Q: 0.0283515, !D&!CLK&RESET_B&Q: 0.0281992, !D&CLK&!RESET_B&!Q: 0.028349, !D&CLK&RESET_B&!Q: 0.0283513, !D&CLK&RESET_B&Q: 0.0380374, D&!CLK&!RESET_B&!Q: 0.0283492, D&!CLK&RESET_B&!Q: 0.0469145, D&!CLK&RESET_B&Q: 0.0467579, D&CLK&!RESET_B&!Q: 0.0283511, D&CLK&RESET_B&!Q: 0.0382, D&CLK&RESET_B&Q: 0.0467588 | CLK(-): -0.00460 / 0.00465; D(-): 0.01527 / 0.02122; Q(CLK): 0.04673 / 0.02399; Q(RESET_B): - / 0.08618; RESET_B(-): 0.01042 / 0.02011 |
+| tt_025C_1v80 | 0.011844 | !D&!CLK&!RESET_B&!Q: 0.00846543, !D&!CLK&RESET_B&!Q: 0.00855129, !D&!CLK&RESET_B&Q: 0.0101305, !D&CLK&!RESET_B&!Q: 0.00848949, !D&CLK&RESET_B&!Q: 0.00853904, !D&CLK&RESET_B&Q: 0.0156617, D&!CLK&!RESET_B&!Q: 0.00850307, D&!CLK&RESET_B&!Q: 0.01648, D&!CLK&RESET_B&Q: 0.0180025, D&CLK&!RESET_B&!Q: 0.00852698, D&CLK&RESET_B&!Q: 0.0127835, D&CLK&RESET_B&Q: 0.0179912 | CLK(-): -0.00368 / 0.00410; D(-): 0.03958 / 0.04494; Q(CLK): 0.04082 / 0.02102; Q(RESET_B): - / 0.07399; RESET_B(-): 0.03883 / 0.04786 |
+| ss_100C_1v60 | 0.028178 | !D&!CLK&!RESET_B&!Q: 0.0238724, !D&!CLK&RESET_B&!Q: 0.0238876, !D&!CLK&RESET_B&Q: 0.0344315, !D&CLK&!RESET_B&!Q: 0.023632, !D&CLK&RESET_B&!Q: 0.023643, !D&CLK&RESET_B&Q: 0.0390974, D&!CLK&!RESET_B&!Q: 0.0264807, D&!CLK&RESET_B&!Q: 0.024831, D&!CLK&RESET_B&Q: 0.0287526, D&CLK&!RESET_B&!Q: 0.0262305, D&CLK&RESET_B&!Q: 0.0347088, D&CLK&RESET_B&Q: 0.0285659 | CLK(-): -0.00288 / 0.00323; D(-): 0.03042 / 0.03559; Q(CLK): 0.03315 / 0.01706; Q(RESET_B): - / 0.05865; RESET_B(-): 0.02984 / 0.03773 |
+| ff_n40C_1v95 | 0.034581 | !D&!CLK&!RESET_B&!Q: 0.0283469, !D&!CLK&RESET_B&!Q: 0.0283515, !D&!CLK&RESET_B&Q: 0.0281992, !D&CLK&!RESET_B&!Q: 0.028349, !D&CLK&RESET_B&!Q: 0.0283513, !D&CLK&RESET_B&Q: 0.0380374, D&!CLK&!RESET_B&!Q: 0.0283492, D&!CLK&RESET_B&!Q: 0.0469145, D&!CLK&RESET_B&Q: 0.0467579, D&CLK&!RESET_B&!Q: 0.0283511, D&CLK&RESET_B&!Q: 0.0382, D&CLK&RESET_B&Q: 0.0467588 | CLK(-): -0.00434 / 0.00482; D(-): 0.04710 / 0.05234; Q(CLK): 0.04682 / 0.02407; Q(RESET_B): - / 0.08618; RESET_B(-): 0.04629 / 0.05583 |
 
 ## Layout
 
