@@ -122,9 +122,12 @@ from flopmux import ngspice  # noqa: E402
 from flopmux.characterize import definitions as D, sequential  # noqa: E402
 from flopmux.characterize.benches import Ctx, arc_job  # noqa: E402
 
-# (cell, pin, 'rise' = high pulse | 'fall' = low pulse): the pulses whose two data values needed different widths
-# (cfglat_1 WE 0.105 / 0.196 ns, tcff_1 CLK low 0.437 / 0.506 ns at tt before the max was stored)
-MPW = [("cfglat_1", "WE", "rise"), ("tcff_1", "CLK", "fall")]
+# (cell, pin, 'rise' = high pulse | 'fall' = low pulse, slew index, damaged copy): at the fastest slew the pulses
+# whose two data values needed different widths (cfglat_1 WE 0.105 / 0.196 ns, tcff_1 CLK low 0.437 / 0.506 ns at
+# tt), damaged to the smaller data value's width as the library stored it before; at the slowest slew (1.5 ns)
+# damaged to the full 0-100 % ramp, the floor of the former stimulus that the library stored as the limit
+MPW = [("cfglat_1", "WE", "rise", 0, "smaller"), ("tcff_1", "CLK", "fall", 0, "smaller"),
+       ("tcff_1", "CLK", "rise", 2, "ramp")]
 
 
 def mpw_problems(width, probes, sim):
@@ -141,23 +144,27 @@ def mpw_problems(width, probes, sim):
     return bad
 
 
-@pytest.mark.parametrize("short, pin, d", MPW)
-def test_min_pulse_width_is_the_max_over_data(char_data, netlists, short, pin, d, tmp_path):
-    """The stored min_pulse_width at the fastest slew writes either data value; the smaller data value's width
-    (the damaged copy: what the library stored before) fails to write the other value."""
+@pytest.mark.parametrize("short, pin, d, i, damage", MPW)
+def test_min_pulse_width_is_the_max_over_data(char_data, netlists, short, pin, d, i, damage, tmp_path):
+    """The stored min_pulse_width writes either data value and is the measured limit (20 ps less fails one of
+    them); the damaged copy (the smaller data value's width, or the ramp floor) fails the same check."""
     s = cells.get(short)
     ctx = Ctx(s, Path(netlists[short]), CORNER)
     _, mpw = sequential.constraint_probes(ctx)
-    probes = [(dv, p) for (pn, dd, i, dv, p) in mpw if pn == pin and dd == d and i == 0]
+    probes = [(dv, p) for (pn, dd, ii, dv, p) in mpw if pn == pin and dd == d and ii == i]
     assert sorted(dv for dv, _ in probes) == [0, 1]
     sim = lambda job: ngspice.run_job(job, tmp_path)
-    width = char_data[CORNER][s.name]["pins"][pin]["constraints"]["min_pulse_width"][f"{d}_constraint"][0]
+    width = char_data[CORNER][s.name]["pins"][pin]["constraints"]["min_pulse_width"][f"{d}_constraint"][i]
     assert mpw_problems(width, probes, sim) == []
-    each = {dv: p.run(sim)[0] for dv, p in probes}
-    assert width == pytest.approx(max(each.values()), abs=1e-9), each
-    damaged = min(each.values())
-    assert max(each.values()) - damaged > 0.025, each            # the two data values differ on these pulses
-    assert mpw_problems(damaged, probes, sim), (damaged, each)
+    if damage == "smaller":
+        each = {dv: p.run(sim)[0] for dv, p in probes}
+        assert width == pytest.approx(max(each.values()), abs=1e-9), each
+        damaged = min(each.values())
+        assert max(each.values()) - damaged > 0.025, each            # the two data values differ on these pulses
+    else:
+        damaged = D.ramp(D.CONSTRAINT_AXIS[i])
+        assert damaged - width > 0.025, (damaged, width)
+    assert mpw_problems(damaged, probes, sim), (damaged, width)
 
 
 def test_latch_data_capacitance_is_the_transparent_one(char_data, netlists):

@@ -84,7 +84,8 @@ taps. With aligned columns any cell up to 27.1 um wide fits; every diffusion sta
   entries re-simulated apart from the tables (`tests/test_char_worst.py`: both senses of the binary muxes'
   select arcs, one-hot select arcs, pin capacitance, min_pulse_width over both data values, the latch's
   transparent data capacitance, CLK->Q with D settled 20 ns), each with a damaged Liberty value (the other
-  sense's table, the smaller data value's pulse width, the closed-latch capacitance, the unsettled CLK->Q) that
+  sense's table, the smaller data value's pulse width, the ramp floor as a pulse width, the closed-latch
+  capacitance, the unsettled CLK->Q) that
   must fail; XOR against every kit cell; committed `lib/` equal
   to a fresh build; and damaged copies (spacing cuts on li1/poly/diff, a removed contact, psdm onto a poly
   contact, npc cut back, swapped pins, a cut inner node, moved LEF pins, a halved Liberty delay, a swapped
