@@ -70,15 +70,17 @@ def lib_text(char_data, tmp_path_factory):
 @pytest.mark.parametrize("short", TWO_SENSE)
 def test_select_arcs_both_senses_worst(char_data, lib_text, netlists, short):
     """Select S0 at the fastest input and smallest load (where the sense made the largest difference, x1.95 on
-    mux4_1): both timing groups, cell_rise / cell_fall / transitions the worst of their side states. Damaged:
-    the negative_unate group holding the positive_unate values fails."""
+    mux4_1) and at an inner point that the screening did not simulate: both timing groups, cell_rise / cell_fall /
+    transitions the worst of all their side states. Damaged: the negative_unate group holding the positive_unate
+    values fails."""
     s = cells.get(short)
-    sims = {}
-    for sense in logic.SENSES:
-        case = resim.case_of(s, _out(s, "S0"), "S0", sense)
-        sims[("S0", sense)] = resim.state_values(s, netlists[short], CORNER, TMP / "worst" / short, case, 0, 0)
     tables = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-    assert worst_problems(lib_text, s, sims, tables, 0, 0) == []
+    for i, j in ((4, 2), (0, 0)):          # (4, 2) is no screening point (definitions.SCREEN_POINTS)
+        sims = {}
+        for sense in logic.SENSES:
+            case = resim.case_of(s, _out(s, "S0"), "S0", sense)
+            sims[("S0", sense)] = resim.state_values(s, netlists[short], CORNER, TMP / "worst" / short, case, i, j)
+        assert worst_problems(lib_text, s, sims, tables, i, j) == [], (i, j)
     # the damaged copy: negative_unate tables := positive_unate tables, in this cell only
     data = copy.deepcopy(char_data[CORNER])
     tm = data[s.name]["pins"][_out(s, "S0")]["timing"]
