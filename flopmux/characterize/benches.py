@@ -114,7 +114,7 @@ def tie_dc(ctx: Ctx):
 
 
 # ---------------------------------------------------------------- combinational arcs
-def _arc_deck(ctx: Ctx, out, inp, entries, tag):
+def arc_deck(ctx: Ctx, out, inp, entries, tag):
     """One deck holding an instance per entry (slew index i, load index j, side state), each driven by its own
     ramp (input rises at t1, falls at t2) with its own VPWR source; the output follows or inverts the input as
     the function gives for that side state. Returns (Job, parse, slews, loads); parse(results) gives, per
@@ -167,19 +167,14 @@ def _arc_deck(ctx: Ctx, out, inp, entries, tag):
     return job, parse, slews, loads
 
 
-def _follows(spec, out, inp, side):
-    f = spec.data["function"][out]
-    return logic.evaluate(f, {**side, inp: 1}) > logic.evaluate(f, {**side, inp: 0})
-
-
 def arc_job(ctx: Ctx, arc, points, tag="", follows=None):
-    """_arc_deck for one side state: arc (out, inp, side, sense), points [(i, j)]. Returns (Job, parse, slews,
+    """arc_deck for one side state: arc (out, inp, side, sense), points [(i, j)]. Returns (Job, parse, slews,
     loads, sense) with parse(results) -> {(i, j): values}. `follows`: whether the output moves with the input
     (default: from the output's function; given for a stored output, e.g. a latch's data arc)."""
     out, inp, side, sense = arc
     if follows is None:
-        follows = _follows(ctx.spec, out, inp, side)
-    job, parse, slews, loads = _arc_deck(ctx, out, inp, [(i, j, side, follows) for i, j in points], tag)
+        follows = logic.follows(ctx.spec.data["function"][out], side, inp) > 0
+    job, parse, slews, loads = arc_deck(ctx, out, inp, [(i, j, side, follows) for i, j in points], tag)
     return job, lambda res: dict(zip(points, parse(res))), slews, loads, sense
 
 
@@ -192,13 +187,19 @@ def _worst(dicts, keys):
     return {k: max(d[k] for d in dicts) for k in keys}
 
 
+def _worst_tables(per_state):
+    """{(i, j): worst values} over the full tables of several side states."""
+    n = D.N_AXIS
+    return {(i, j): _worst([sp[(i, j)] for sp in per_state], TABLE_KEYS) for i in range(n) for j in range(n)}
+
+
 def case_screen(ctx: Ctx, case, tag=""):
     """Screening decks of an arc case (out, inp, sense, sides): every side state at every D.SCREEN_POINTS point,
     D.SCREEN_DECK instances a deck. Returns (jobs, parse) with parse([results]) -> [[values per point] per side]."""
     out, inp, sense, sides = case
     entries = [(i, j, s, sense == "positive_unate") for s in sides for i, j in D.SCREEN_POINTS]
     chunks = [entries[n:n + D.SCREEN_DECK] for n in range(0, len(entries), D.SCREEN_DECK)]
-    decks = [_arc_deck(ctx, out, inp, c, f"{tag}_scr{n}") for n, c in enumerate(chunks)]
+    decks = [arc_deck(ctx, out, inp, c, f"{tag}_scr{n}") for n, c in enumerate(chunks)]
 
     def parse(results):
         flat = [p for (_, pa, *_), r in zip(decks, results) for p in pa(r)]
@@ -224,7 +225,7 @@ def screen_choice(screened):
 
 def _case_rows(ctx, case, m, tag):
     out, inp, sense, sides = case
-    return [_arc_deck(ctx, out, inp, [(i, j, sides[m], sense == "positive_unate") for j in range(D.N_AXIS)],
+    return [arc_deck(ctx, out, inp, [(i, j, sides[m], sense == "positive_unate") for j in range(D.N_AXIS)],
                       f"{tag}_n{m}_s{i}") for i in range(D.N_AXIS)]
 
 
@@ -237,10 +238,6 @@ def _case_jobs(ctx: Ctx, case):
     tag = f"_{sense[:3]}"
     n = D.N_AXIS
 
-    def combine(states_pts):
-        pts = {(i, j): _worst([sp[(i, j)] for sp in states_pts], TABLE_KEYS) for i in range(n) for j in range(n)}
-        return pts
-
     def row_pts(rows, results):
         return {(i, j): p for i, ((_, pa, *_), r) in enumerate(zip(rows, results)) for j, p in enumerate(pa(r))}
 
@@ -251,7 +248,7 @@ def _case_jobs(ctx: Ctx, case):
         def finish(results):
             per = [row_pts(rs, results[m * n:(m + 1) * n]) for m, rs in enumerate(rows)]
             caps = [sp[D.CAP_POINT] for sp in per]
-            return {"pts": combine(per), "cap": _worst(caps, CAP_KEYS), "sides": [logic.when(s) for s in sides],
+            return {"pts": _worst_tables(per), "cap": _worst(caps, CAP_KEYS), "sides": [logic.when(s) for s in sides],
                     "screened": len(sides)}
         return jobs, finish
 
@@ -266,7 +263,7 @@ def _case_jobs(ctx: Ctx, case):
             per.append(row_pts(rows, [sim(r[0]) for r in rows]))
         q = D.SCREEN_POINTS.index(D.CAP_POINT)
         caps = [s[q] for s in screened] + [sp[D.CAP_POINT] for sp in per]
-        return {"pts": combine(per), "cap": _worst(caps, CAP_KEYS), "sides": [logic.when(sides[m]) for m in chosen],
+        return {"pts": _worst_tables(per), "cap": _worst(caps, CAP_KEYS), "sides": [logic.when(sides[m]) for m in chosen],
                 "screened": len(sides)}
     cost = len(scr_jobs) * D.SCREEN_DECK + 2 * n * n
     job = ngspice.Adaptive(f"{ctx.corner_name}__{ctx.spec.short}__arc_{inp}_{out}{tag}", ctx.spec.short,

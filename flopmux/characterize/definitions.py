@@ -52,10 +52,17 @@ def ramp(slew):
 # at this (slew index, load index) point of the timing deck (Miller charge included)
 CAP_POINT = (3, 0)
 
-# The worst case wherever Liberty keeps one number. A combinational arc is characterised in every side state of
-# its candidate set (logic.arc_side_states: the other inputs' states in which the output follows, or inverts, the
-# input) and each table point stores the largest value over those states (delays, transitions, internal power),
-# the input pin the largest capacitance over every state and arc it sees. A non-unate arc (a binary mux's select)
+# The worst case wherever Liberty keeps one number (the file says min_pulse_width_mode max):
+# - a pin's capacitance: the largest over every state it sees (characterize._merge keeps the largest any bench
+#   gives): a combinational input over every side state of each of its arcs (at CAP_POINT); a stored cell's
+#   input over its quiet states (sequential.seq_pins: rise and fall each on its own), a latch's data pin also in
+#   its transparent state (the data -> Q arc, sequential.clk_to_q); input internal power per slew likewise;
+# - min_pulse_width: per pulse (clock high and low for a ff, the open level for a latch, the clear / preset
+#   active level) and slew the larger of the two data values, each written over the opposite stored value
+#   (clear / preset: q the opposite of the forced value), with the pulse of MPW_* (below the bisection's);
+# - combinational arcs: every side state of the arc's candidate set (logic.arc_side_states: the other inputs'
+#   states in which the output follows, or inverts, the input); each table point stores the largest value over
+#   those states (delays, transitions, internal power). A non-unate arc (a binary mux's select)
 # is written as two timing groups, positive_unate (output follows the input) and negative_unate (inverts it),
 # as the kit writes its mux2 / mux4 select arcs: each is the worst over its own side states, so no edge pairing
 # is lost and STA picks the sense it needs; no `when` conditions, since a fabric's selects come from
@@ -144,11 +151,29 @@ BISECT_WIDEN = 3
 # bisection decks' maximum time step: delays within 0.2 % of TRAN_STEP's (the pass/fail verdict compares
 # delays of one deck), at half the cost
 BISECT_TRAN_STEP = "50p"
+# min_pulse_width pulse (sequential.Wave.pulse): width w 50 % to 50 %, each edge at the table slew's slope (20-80 %
+# time = slew, 0-100 % ramp r = ramp(slew)); for w < r the ramps meet and the pulse is a truncated triangle of
+# peak min(VDD, VDD/2 + VDD w / (2 r)) away from the rest level (w <= 0: no pulse). The pulse passes under
+# the Probe definition above: the new value stored, the delay from the capturing / forcing edge (50 %) within
+# SETUP_HOLD_PUSHOUT of the relaxed pulse's (width r + MPW_RELAXED_ABOVE_RAMP); a pulse that never switches
+# the cell leaves q as it was and fails. Bisection (BISECT_*) over [MPW_WIDTH_LO, r + MPW_SPAN_ABOVE_RAMP]
+# (widened as any Probe's), the width not floored at r: the table holds the measured limit at every slew, > 0
+# since a width <= 0 never passes. A cell that switches below VDD/2 may pass at any width that crosses 50 %
+# with a slow ramp (cfglat_1 writing 0 at ff_n40C_1v95, slew 1.5 ns: 0.001 ns); the table then holds the
+# other data value's limit.
+MPW_WIDTH_LO = 0.005
+MPW_SPAN_ABOVE_RAMP = 1.5
+MPW_RELAXED_ABOVE_RAMP = 2.0
 # relaxed offset (the push-out reference): both ramps complete plus this margin (ns). The reference must be the
 # settled delay: tcff_1's CLK->Q at ss_100C grows from 0.296 ns with D 1.2 ns before CLK to 0.349 ns with D
 # 2.6 ns or more before it (internal nodes still settling), so with a 0.6 ns margin every later offset "pushed
 # out" past 10 % and the bisection found no bracket. 3 ns: the same reference for every other cell.
 RELAXED_MARGIN = 3.0
+# clock -> Q (sequential._edge_arc_job, kind 'edge'): D changes (50 %) at least this long before every measured
+# clock / enable edge (50 %), or the corner's EDGE_SETTLE where that is longer, so the delay is the settled one:
+# at least twice the largest setup of any storage cell at any corner (the TCFF cells need up to 2.3 ns at
+# ss -40 C; at ss_100C_1v60 D changing 0.6 ns before CLK pushed tcff_1's CLK->Q fall from 0.372 to 0.502 ns)
+CLK_Q_DATA_LEAD = 5.0
 # constraint tables: 3x3 over (related pin transition, constrained pin transition), the kit's vio_3_3_1 /
 # constraint_3_0_1 axes; output load while measuring them (pF)
 CONSTRAINT_AXIS = (0.01, 0.5, 1.5)
@@ -301,33 +326,3 @@ def transition_limited_load(timings):
             best = cap if best is None else min(best, cap)
     return best
 
-
-# ---------------------------------------------------------------- stored cells: worst-case definitions
-# Where Liberty keeps one number for a pin or a pulse, it stores the worst case over the states and data values
-# the cell can be in (the file says min_pulse_width_mode max):
-# - pin capacitance and input internal power (sequential.seq_pins): the largest over the quiet states, rise and
-#   fall capacitance (at CAP_POINT's slew) and the power at each slew each on its own; a latch's data pin also
-#   sees the transparent state, measured on the data -> Q arc (sequential.clk_to_q, at CAP_POINT), and the
-#   larger of the two is the pin's.
-# - min_pulse_width (sequential.constraint_probes / min_pulse): per pulse (clock high and low for a ff, the open
-#   level for a latch, the clear / preset active level) and slew the largest over both data values, each with
-#   the cell holding the opposite value before the pulse (clear / preset: q the opposite of the forced value),
-#   so that the pulse must write the new value.
-# Pulse stimulus (sequential.Wave.pulse): width w 50 % to 50 %, each edge at the table slew's slope (20-80 %
-# time = slew, 0-100 % ramp r = ramp(slew)); for w < r the ramps meet and the pulse is a truncated triangle of
-# peak min(VDD, VDD/2 + VDD w / (2 r)) away from the rest level (w <= 0: no pulse). The pulse passes under
-# the Probe definition above: the new value stored, the delay from the capturing / forcing edge (50 %) within
-# SETUP_HOLD_PUSHOUT of the relaxed pulse's (width r + MPW_RELAXED_ABOVE_RAMP); a pulse that never switches
-# the cell leaves q as it was and fails. Bisection (BISECT_*) over [MPW_WIDTH_LO, r + MPW_SPAN_ABOVE_RAMP]
-# (widened as any Probe's), the width not floored at r: the table holds the measured limit at every slew, > 0
-# since a width <= 0 never passes. A cell that switches below VDD/2 may pass at any width that crosses 50 %
-# with a slow ramp (cfglat_1 writing 0 at ff_n40C_1v95, slew 1.5 ns: 0.001 ns); the table then holds the
-# other data value's limit.
-MPW_WIDTH_LO = 0.005
-MPW_SPAN_ABOVE_RAMP = 1.5
-MPW_RELAXED_ABOVE_RAMP = 2.0
-# clock -> Q (sequential._edge_arc_job, kind 'edge'): D changes (50 %) at least this long before every measured
-# clock / enable edge (50 %), or the corner's EDGE_SETTLE where that is longer, so the delay is the settled one:
-# at least twice the largest setup of any storage cell at any corner (the TCFF cells need up to 2.3 ns at
-# ss -40 C; at ss_100C_1v60 D changing 0.6 ns before CLK pushed tcff_1's CLK->Q fall from 0.372 to 0.502 ns)
-CLK_Q_DATA_LEAD = 5.0

@@ -318,14 +318,19 @@ def arc_side_states(spec, out, inp):
         if key in seen:
             continue
         seen.add(key)
-        lo, hi = evaluate(expr, {**side, inp: 0}), evaluate(expr, {**side, inp: 1})
-        if lo == hi:
+        f = follows(expr, side, inp)
+        if not f:
             continue
         full = lambda v: {**{p: 0 for p in inputs(spec) if p not in side and p != inp}, **side, inp: v}
         if spec.data.get("illegal") and not (legal(spec, full(0)) and legal(spec, full(1))):
             continue
-        res["positive_unate" if hi > lo else "negative_unate"].append(side)
+        res["positive_unate" if f > 0 else "negative_unate"].append(side)
     return res
+
+
+def follows(expr, side, inp):
+    """+1 when `expr` follows `inp` in side state `side`, -1 when it inverts it, 0 when it does not depend on it."""
+    return evaluate(expr, {**side, inp: 1}) - evaluate(expr, {**side, inp: 0})
 
 
 def _arc_candidates(spec, expr, inp):

@@ -45,9 +45,13 @@ def digest(key, data):
     return hashlib.sha256((key + json.dumps(data, sort_keys=True)).encode()).hexdigest()
 
 
+def _sealed(r):
+    return r.get("digest") == digest(r.get("key", ""), r.get("data"))
+
+
 def edited(spec):
     """Corners of `spec`'s record whose data do not match their digest (values changed after `make` wrote them)."""
-    return sorted(c for c, r in load(spec).items() if r.get("digest") != digest(r.get("key", ""), r.get("data")))
+    return sorted(c for c, r in load(spec).items() if not _sealed(r))
 
 
 def lookup(spec, corner, key):
@@ -56,7 +60,7 @@ def lookup(spec, corner, key):
     r = load(spec).get(corner)
     if not r or r.get("key") != key:
         return None
-    if r.get("digest") != digest(key, r["data"]):
+    if not _sealed(r):
         from ..tools import ToolError
         raise ToolError(spec.short, "char-records", f"{path(spec)}: {corner}: the recorded numbers do not match "
                         "their digest (edited by hand?): run `make` to characterise the cell again")

@@ -14,7 +14,7 @@ from pathlib import Path
 from .. import ngspice
 from ..tools import ToolError
 from . import logic
-from .benches import Ctx, _arc_deck
+from .benches import Ctx, arc_deck
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
@@ -33,7 +33,7 @@ def state_values(spec, netlist, corner_name, workdir, case, i, j, tag=""):
     """[values at (i, j)] of every side state of `case`, one deck."""
     out, inp, sense, sides = case
     ctx = Ctx(spec, Path(netlist), corner_name)
-    job, parse, *_ = _arc_deck(ctx, out, inp, [(i, j, s, sense == "positive_unate") for s in sides],
+    job, parse, *_ = arc_deck(ctx, out, inp, [(i, j, s, sense == "positive_unate") for s in sides],
                                f"_resim_{sense[:3]}_{i}_{j}{tag}")
     return parse(ngspice.run_job(job, workdir))
 
