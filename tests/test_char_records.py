@@ -8,7 +8,7 @@ import os
 import subprocess
 from pathlib import Path
 import pytest
-from flopmux import cells, ngspice
+from flopmux import cells, characterize, ngspice
 from flopmux.characterize import keys, plan, records
 from flopmux.names import LIB_CORNERS
 from char_support import netlists, TMP  # noqa: F401 (fixture)
@@ -49,6 +49,9 @@ def _at(d, path):
 # (a cell without inputs has one leakage state, written as cell_leakage_power): the tables they come from are
 # compared themselves
 DERIVED = {"max_capacitance", "max_transition"}
+# leaves that several benches measure, of which characterize._merge keeps the largest (a latch's data pin: closed
+# in seq_pins, transparent on the data -> Q arc): one group's value is at most the recorded one
+WORST = set(characterize.WORST)
 MOVED = {("leakage", ""): ("cell_leakage_power",)}
 
 
@@ -68,6 +71,9 @@ def mismatches(fragment, record):
             flat = lambda x: [z for y in x for z in (flat(y) if isinstance(y, list) else [y])]
             vs, rs = flat(v), flat(r) if isinstance(r, list) else None
             if rs is None or len(vs) != len(rs) or any(not _close(a, b) for a, b in zip(vs, rs)):
+                bad.append((p, v, r))
+        elif p[-1] in WORST:          # the record holds the largest any bench gave: this group's is at most it
+            if not (isinstance(r, float) and v <= r + ABS + REL * abs(r)):
                 bad.append((p, v, r))
         elif not _close(v, r):
             bad.append((p, v, r))
@@ -93,6 +99,10 @@ def test_mismatch_detects_a_changed_number():
     same = {"pins": {"X": {"timing": {"A": {"cell_rise": [[0.1, 0.2], [0.3, 0.4]]}}}}}
     moved = {"pins": {"X": {"timing": {"A": {"cell_rise": [[0.1, 0.2], [0.3, 0.41]]}}}}}
     assert mismatches(same, rec) == [] and mismatches(moved, rec) and mismatches({"pins": {"Y": 1.0}}, rec)
+    cap = {"pins": {"D": {"rise_capacitance": 0.0018}}}
+    assert mismatches({"pins": {"D": {"rise_capacitance": 0.0013}}}, cap) == []       # another bench gave the max
+    assert mismatches({"pins": {"D": {"rise_capacitance": 0.0018}}}, cap) == []
+    assert mismatches({"pins": {"D": {"rise_capacitance": 0.00181}}}, cap)            # above the recorded max
 
 
 def test_every_record_matches_its_digest():
