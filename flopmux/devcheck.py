@@ -42,8 +42,9 @@ def main(argv=None):
     print("implant:", implant.check(a.gds))
     if "--nolvs" not in argv:
         l = netgen.lvs(a.lvs_spice, s.name, a.sch_spice, s.name, out / "lvs", s.short)
-        print("lvs match:", l["match"], {k: l.get(k) for k in ("unique_match", "fail_text", "badnets", "badelements",
-                                                                  "properties", "pins_unmatched")})
+        print("lvs match:", l["match"], {k: l.get(k) for k in ("netgen_match", "unique_match", "fail_text", "badnets",
+                                                                  "badelements", "properties", "pins_unmatched")})
+        print("lvs sizes:", {k: l["sizes"][k] for k in ("layout_only", "schematic_only")})
     for n, rs in a.layout.pin_rects.items():
         print("pin", n, "hits", T.track_hits(rs))
     if "--array" in argv:

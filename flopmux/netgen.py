@@ -1,12 +1,16 @@
-"""netgen LVS with the strict pass rule of ../shared/design/toolchain.md, counted from netgen -json."""
+"""netgen LVS with the strict pass rule of ../shared/design/toolchain.md, counted from netgen -json, and
+the exact device sizes of flopmux/devsizes.py (netgen's kit setup allows 1 % on W and L)."""
 import json
 from pathlib import Path
+from . import devsizes
 from .tools import run, NETGEN_SETUP, ToolError
 
 FAIL_TEXT = ("Property errors", "do not match", "failed pin matching")
 
 
 def lvs(layout: Path, layout_cell: str, schematic: Path, sch_cell: str, workdir: Path, cell: str):
+    """netgen LVS of `layout_cell` in `layout` against `sch_cell` in `schematic`. 'netgen_match' is netgen's
+    strict pass; 'sizes' is devsizes.compare (merged W and L equal to the nanometre); 'match' needs both."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / "lvs.out"
@@ -32,8 +36,10 @@ def lvs(layout: Path, layout_cell: str, schematic: Path, sch_cell: str, workdir:
         "nets": last.get("nets", []),
         "report": str(out),
     }
-    res["match"] = (res["unique_match"] and not res["fail_text"] and not res["badnets"]
-                    and not res["badelements"] and "properties" not in last and not res["pins_unmatched"])
+    res["netgen_match"] = (res["unique_match"] and not res["fail_text"] and not res["badnets"]
+                           and not res["badelements"] and "properties" not in last and not res["pins_unmatched"])
+    res["sizes"] = devsizes.compare(layout, layout_cell, schematic, sch_cell, cell)
+    res["match"] = res["netgen_match"] and res["sizes"]["sizes_match"]
     return res
 
 

@@ -1,5 +1,6 @@
-"""Per-cell physical checks: both DRC decks between kit taps and in the abutment array, strict LVS,
-two met1 track hits per pin; and damaged copies of real cells that each check must catch."""
+"""Per-cell physical checks: both DRC decks between kit taps and in the abutment array, strict LVS (netgen and
+exact device sizes, tests/test_lvs_sizes.py), two met1 track hits per pin; and damaged copies of real cells
+that each check must catch."""
 import pytest
 from pathlib import Path
 from flopmux import cells, magic, klayout, netgen, template as T
@@ -38,6 +39,8 @@ def test_lvs(artifacts, cell):
     a = artifacts[cell]
     r = netgen.lvs(a.lvs_spice, a.spec.name, a.sch_spice, a.spec.name, a.spec.build / "lvs", cell)
     assert r["match"], r
+    # the exact size compare (flopmux/devsizes.py) saw every transistor: W and L equal to the nanometre
+    assert r["sizes"]["merged"]["layout"] == r["sizes"]["merged"]["schematic"] > 0, r["sizes"]
 
 
 def test_pins_have_two_track_hits(artifacts, cell):

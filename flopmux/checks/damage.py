@@ -9,6 +9,7 @@ Each function reads a cell's GDS and writes a damaged GDS (same top cell name) t
   npc_cut_back            npc cut back to 0.1 - `short` from a poly contact (licon.15)
   cut_clock_gate          the poly of one transistor gated by a pin (CLK) cut off on both sides of its channel
                           (issue 4's planted cut: the gate floats)
+  resize_channel          one transistor's diffusion widened (or narrowed) by `delta` along its width
 """
 from __future__ import annotations
 from pathlib import Path
@@ -208,4 +209,30 @@ def cut_clock_gate(gds, out, pin="CLK", which=0):
         raise ValueError(f"cutting the {pin} gate at {ch} of {gds} leaves it connected")
     top.shapes(li).clear()
     top.shapes(li).insert(poly)
+    return _save(ly, out), ch.to_dtype(ly.dbu)
+
+
+def resize_channel(gds, out, delta=0.005, which=0, reach=0.1):
+    """Move the bottom diffusion edge of the `which`-th channel (poly over diff, left to right, then bottom
+    to top) down by `delta` um (delta < 0 moves it up): over the channel and `reach` um of source/drain on
+    each side (Magic's W is the channel edge shared with source and drain), so only this transistor's W
+    changes, by exactly `delta`. Returns the channel box (um) before the change."""
+    import klayout.db as db
+    ly, top = _open(gds)
+    li = ly.find_layer(*T.L["diff"])
+    diff = db.Region(top.shapes(li)).merged()
+    poly = db.Region(top.begin_shapes_rec(ly.find_layer(*T.L["poly"]))).merged()
+    chans = sorted((g.bbox() for g in (poly & diff).each()), key=lambda b: (b.left, b.bottom))
+    if len(chans) <= which:
+        raise ValueError(f"{len(chans)} channels in {gds}, no #{which}")
+    ch = chans[which]
+    r, d = int(round(reach * 1000)), int(round(delta * 1000))
+    isl = diff.interacting(db.Region(ch)).bbox()
+    band = db.Box(max(ch.left - r, isl.left), ch.bottom - max(d, 0), min(ch.right + r, isl.right),
+                  ch.bottom + max(-d, 0))
+    if any(c != ch and c.touches(band) for c in chans):
+        raise ValueError(f"resizing the channel at {ch} of {gds} would touch another channel")
+    diff = diff + db.Region(band) if d > 0 else diff - db.Region(band)
+    top.shapes(li).clear()
+    top.shapes(li).insert(diff.merged())
     return _save(ly, out), ch.to_dtype(ly.dbu)
