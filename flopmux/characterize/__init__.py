@@ -106,8 +106,9 @@ def characterize(spec, netlist, corner_name, workdir, jobs=None):
                     workdir, jobs)[(corner_name, spec.short)]
 
 
-# modules of this package that read or check results but do not decide them
-NOT_HASHED = ("records.py", "resim.py")
+# modules of this package that read or check results but do not decide them (functional.py: the functional
+# check of the extracted netlists; no bench imports it)
+NOT_HASHED = ("records.py", "resim.py", "functional.py")
 
 
 def _code_hash():
