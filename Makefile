@@ -3,7 +3,7 @@ PY      := .venv/bin/python
 NPROC   := $(shell nproc)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all lib cell test bench clean venv report-cells report-release1 tile
+.PHONY: all lib cell test bench clean venv report-cells report-release1 report-libcheck tile
 all: lib
 
 .venv/stamp: requirements.txt
@@ -35,6 +35,10 @@ report-cells: .venv/stamp
 # issue 4: the Release 1 proof, reports/release1.md (+ PNG plots in reports/)
 report-release1: .venv/stamp
 	$(PY) -m flopmux.release1
+
+# issue 15: lib/ against the independent bench (flopmux/checks/libcheck), reports/libcheck.md
+report-libcheck: .venv/stamp
+	$(PY) -m flopmux.checks.libcheck --jobs $(NPROC)
 
 # issue 7: the eFPGA tile from this library and from kit cells only: gate-level simulation, ORFS at three
 # densities, sign-off of the densest clean run; reports/tile.md (TILE_ARGS e.g. --targets kit)

@@ -76,11 +76,22 @@ taps. With aligned columns any cell up to 27.1 um wide fits; every diffusion sta
   the generator extends pin li1 until it has them); LEF antenna gate and diffusion areas of every pin equal to
   Magic's extraction of the same GDS (`flopmux/checks/antenna.py`); per cell the poly-contact implant rules neither deck checks
   (`flopmux/checks/implant.py`: licon.9 psdm spacing 0.11, licon.15 npc enclosure 0.1); strict netgen LVS
-  against the xschem schematic; extracted simulation against the Verilog model (Icarus) at the three Liberty corners, and for every storage
+  against the xschem schematic; extracted simulation against the Verilog model (Icarus) at the three Liberty corners
+  (with the static supply current of every held state under 2 x its Liberty leakage + 60 nW, so that a
+  transistor stuck on fails: `flopmux/characterize/functional.py`), and for every storage
   cell at all 15 points tt/ss/ff/sf/fs x -40/25/100 C at nominal supply (`tests/test_robustness.py`); LEF pins
   on their layout shapes; OpenROAD `pin_access`; OpenSTA on every Liberty file; a routed block of every cell
   through OpenROAD-flow-scripts (routing DRVs, merged GDS through both DRC decks, Magic+netgen LVS of the
-  block); one Liberty arc per cell re-simulated within 10% (the worst over all its side states); the worst-case
+  block); every kind of Liberty entry of every cell at every corner against an independent bench
+  (`flopmux/checks/libcheck`, `tests/test_libcheck.py`: own decks and measurements, sharing only the
+  definitions; a seeded sample of table points of every arc; delay, transition, internal power, pin
+  capacitance, setup / hold / recovery / removal / min_pulse_width bracketed at the Liberty value, three-state
+  arcs, leakage of every state, timing_sense / timing_type, function and the ff / latch group; tolerances in
+  `libcheck/limits.py`; damaged Liberty copies just past each tolerance, rise / fall and setup / hold swapped,
+  senses flipped, the best state written for the worst, x2, and damaged netlists (an internal capacitor x10, a
+  half-width driver) that must fail; `make report-libcheck` writes the largest differences to
+  reports/libcheck.md); LVS also compares W and L of every device after merging fingers to the nanometre
+  (`flopmux/devsizes.py`); one Liberty arc per cell re-simulated within 10% (the worst over all its side states); the worst-case
   entries re-simulated apart from the tables (`tests/test_char_worst.py`: both senses of the binary muxes'
   select arcs, one-hot select arcs, pin capacitance, min_pulse_width over both data values, the latch's
   transparent data capacitance, CLK->Q with D settled 20 ns), each with a damaged Liberty value (the other
