@@ -53,6 +53,18 @@ def table(rows, corners):
     return out
 
 
+def closest(rows):
+    """Markdown lines: per numeric kind, the row closest to its tolerance over every cell and corner."""
+    out = []
+    for kind in limits.TOL:
+        num = [r for r in rows if r["kind"] == kind and isinstance(r["lib"], float) and isinstance(r["sim"], float)
+               and r["tol"]]
+        if num:
+            r = max(num, key=lambda r: abs(r["lib"] - r["sim"]) / r["tol"])
+            out.append(f"- {R.fmt(r)} ({abs(r['lib'] - r['sim']) / r['tol']:.2f} tol)")
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m flopmux.checks.libcheck")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
@@ -78,6 +90,7 @@ def main(argv=None):
              "corner: rows compared: the largest |lib - sim| / |sim|, and the largest |lib - sim| as a share of "
              "the tolerance (constraints: the bracket limits.bracket(kind, lib) held; exact kinds: rows equal).", ""]
     lines += table(rows, corners)
+    lines += ["", "Per kind, the row nearest its tolerance (values in ns, pF, pJ, nW):", ""] + closest(rows)
     lines += ["", f"Bench time: {wall:.0f} s wall on {a.jobs} workers, {cpu / 60:.1f} CPU-min (Python and ngspice; "
               "runs found in build/libcheck-cache cost nothing: clear it to time a cold run)."]
     per = sorted(res, key=lambda x: -x[3])[:5]

@@ -144,15 +144,18 @@ def _arc(spec, netlist, corner_name, cell, out, inp, senses, hints, workdir):
 def _cap_states(spec, inp, arcs, hints, rng):
     """[(out, sense, state)] in which `inp`'s capacitance is measured: every sensitising state of its arcs up to
     CAP_SCAN, else the characteriser's and random ones up to CAP_SCAN."""
-    every = []
+    every, seen = [], set()
     for out, sense in arcs:
         for s in S._space(spec, out, inp, rng):
-            if S.sensitising(spec, out, inp, sense, s) and (out, sense, s) not in every:
+            k = (out, sense, S.key(s))
+            if k not in seen and S.sensitising(spec, out, inp, sense, s):
+                seen.add(k)
                 every.append((out, sense, s))
     if len(every) <= CAP_SCAN:
         return every
     chosen = [(o, s, st) for o, s in arcs for st in S.side_states(spec, o, inp, s, rng, hints.get((o, inp, s), ()))]
-    rest = [x for x in every if x not in chosen]
+    got = {(o, s, S.key(st)) for o, s, st in chosen}
+    rest = [x for x in every if (x[0], x[1], S.key(x[2])) not in got]
     return chosen + rng.sample(rest, max(0, min(len(rest), CAP_SCAN - len(chosen))))
 
 

@@ -86,22 +86,30 @@ def parse(text):
     return tree
 
 
-def _ev(t, st):
+_OPS = {"and": "&", "or": "|", "xor": "^"}
+
+
+def _py(t):
+    """Python text of a tree over a state dict `s` (bitwise operators: every operand is read, so a pin missing
+    from the state raises KeyError as _ev does)."""
     k = t[0]
     if k == "const":
-        return t[1]
+        return str(int(t[1]))
     if k == "pin":
-        if t[1] not in st:
-            raise KeyError(t[1])
-        return int(bool(st[t[1]]))
+        return f"(1 if s[{t[1]!r}] else 0)"
     if k == "not":
-        return 1 - _ev(t[1], st)
-    a, b = _ev(t[1], st), _ev(t[2], st)
-    return {"and": a & b, "or": a | b, "xor": a ^ b}[k]
+        return f"(1 - {_py(t[1])})"
+    return f"({_py(t[1])} {_OPS[k]} {_py(t[2])})"
+
+
+@functools.lru_cache(maxsize=None)
+def compiled(text):
+    """value(text, .) as one Python function of the state (the tree of parse(text), read once)."""
+    return eval(f"lambda s: {_py(parse(text))}", {})
 
 
 def value(text, state):
-    return _ev(parse(text), state)
+    return compiled(text)(state)
 
 
 def names(text):

@@ -61,6 +61,21 @@ def legal(spec, st):
 
 
 def comb_arcs(spec):
+    key = (spec.name, repr(spec.data))
+    if key not in _ARCS:
+        _ARCS[key] = _comb_arcs(spec)
+    return list(_ARCS[key])
+
+
+_ARCS = {}          # comb_arcs per cell source
+
+
+def key(state):
+    """A state as a hashable key."""
+    return tuple(sorted(state.items()))
+
+
+def _comb_arcs(spec):
     out = []
     st = stored(spec)
     if st:
@@ -136,19 +151,20 @@ def side_states(spec, out, inp, sense, rng, hints=()):
             if sp[x]:
                 s[sp[x][0]] = 1 - sp[x][1]
         return [s]
-    chosen = []
+    chosen, seen = [], set()
     for h in hints:
         s = expr.when_state(h)
         s = {p: s[p] for p in _others(spec, out, inp)}
         if not sensitising(spec, out, inp, sense, s):
             raise ValueError(f"{spec.short}: recorded side state {h} of {inp}->{out} ({sense}) does not "
                              "sensitise the arc")
-        if s not in chosen:
+        if key(s) not in seen:
+            seen.add(key(s))
             chosen.append(s)
-    pool = [s for s in _space(spec, out, inp, rng) if sensitising(spec, out, inp, sense, s) and s not in chosen]
     uniq = []
-    for s in pool:
-        if s not in uniq:
+    for s in _space(spec, out, inp, rng):
+        if key(s) not in seen and sensitising(spec, out, inp, sense, s):
+            seen.add(key(s))
             uniq.append(s)
     return chosen + rng.sample(uniq, min(SIDE_RANDOM, len(uniq)))
 
