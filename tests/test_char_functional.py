@@ -127,9 +127,9 @@ def _gate_on_rail(text, pick):
 
 
 # a transistor stuck on whose crowbar current leaves every output level right at every Liberty corner (measured:
-# 3.6e4 to 3.2e5 nW against a limit of ~60 nW): the single inverter's pfet (its output low against it: 0.65 um
-# nfet, 1 um hvt pfet), the input stage's pfet of buf_2 (the output stage restores the level), the output
-# inverter's pfet of the stored cells (Q low against it)
+# 7.7e4 to 3.1e5 nW in the states that fail, against a limit of ~60 nW): the single inverter's pfet (its output low
+# against it: 0.65 um nfet, 1 um hvt pfet), the input stage's pfet of buf_2 (the output stage restores the level),
+# the output inverter's pfet of the stored cells (Q low against it)
 STUCK_ON = {
     "inv_1 pfet": ("inv_1", lambda w: "pfet" in w[5]),
     "buf_2 input-stage pfet": ("buf_2", lambda w: "pfet" in w[5] and w[2] == "A"),

@@ -63,8 +63,8 @@ FUNC_SUPPLY_METHOD = "gear"
 # and gmin 0.003; without both the supply deck gives the Liberty's 0.205 and 2.708 pW to 3 digits). So
 # measured / Liberty reaches 1.9e6 (tie_1, Liberty 2e-8 nW) and the floor decides: 60 nW, 11x the largest
 # good value (a resistor between VPWR and VGND drawing 90 % of the limit passes on every cell); a transistor
-# stuck on (gate on the rail that turns it on) with every logic level still right drew 3.6e4 to 3.2e5 nW in
-# the cells tried (inv_1, buf_2, tcff_1, cfglat_1), at least 600x the floor. The ratio term keeps the limit
+# stuck on (gate on the rail that turns it on) with every logic level still right drew 7.7e4 to 3.1e5 nW in
+# the cells tried (inv_1, buf_2, tcff_1, cfglat_1), over 1000x the floor. The ratio term keeps the limit
 # above a state whose own leakage is large (twice the DC value); it adds below 0.2 nW in every cell today.
 FUNC_LEAK_RATIO = 2.0
 FUNC_LEAK_FLOOR = 60.0

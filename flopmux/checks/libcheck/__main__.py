@@ -13,7 +13,9 @@ from pathlib import Path
 from ... import build, cells, library
 from ...names import LIB_CORNERS
 from ...cells import BUILD, ROOT
-from . import check_cell, limits, rows as R
+from . import check_cell, libview, limits, rows as R
+
+CONSTRAINTS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
 
 REPORT = ROOT / "reports" / "libcheck.md"
 
@@ -22,8 +24,16 @@ def _one(args):
     short, corner = args
     s = cells.get(short)
     t0 = _cpu()
-    rows = check_cell(s, build.paths(s).pex_spice, corner, library.LIB / f"flopmux__{corner}.lib",
-                      BUILD / "libcheck")
+    lib = library.LIB / f"flopmux__{corner}.lib"
+    rows = check_cell(s, build.paths(s).pex_spice, corner, lib, BUILD / "libcheck")
+    cell = None
+    for r in rows:                 # the report's figure of a constraint: the bench's own limit, bisected
+        if r["kind"] in CONSTRAINTS and r["at"] and r["ok"] and isinstance(r["lib"], float):
+            from .stored import limit
+            cell = cell or libview.read(lib)[s.name]
+            r["sim"] = limit(s, build.paths(s).pex_spice, corner, cell, r["at"], BUILD / "libcheck")[0]
+            r["tol"] = limits.tol(r["kind"], r["sim"])
+            r["note"] = (r["note"] + "; " if r["note"] else "") + "sim: the limit bisected to 0.5 ps"
     return short, corner, rows, _cpu() - t0
 
 
@@ -88,7 +98,7 @@ def main(argv=None):
              "tests/test_libcheck.py.", "",
              f"{len(specs)} cells x {len(corners)} corners, {len(rows)} rows, {len(bad)} failed. Per entry kind and "
              "corner: rows compared: the largest |lib - sim| / |sim|, and the largest |lib - sim| as a share of "
-             "the tolerance (constraints: the bracket limits.bracket(kind, lib) held; exact kinds: rows equal).", ""]
+             "the tolerance (constraints: `make test` holds the bracket limits.bracket(kind, lib); here sim is the bench's own limit, bisected to 0.5 ps; exact kinds: rows equal).", ""]
     lines += table(rows, corners)
     lines += ["", "Per kind, the row nearest its tolerance (values in ns, pF, pJ, nW):", ""] + closest(rows)
     lines += ["", f"Bench time: {wall:.0f} s wall on {a.jobs} workers, {cpu / 60:.1f} CPU-min (Python and ngspice; "
