@@ -104,7 +104,7 @@ def main(argv=None):
     lines += ["", f"Bench time: {wall:.0f} s wall on {a.jobs} workers, {cpu / 60:.1f} CPU-min (Python and ngspice; "
               "runs found in build/libcheck-cache cost nothing: clear it to time a cold run)."]
     per = sorted(res, key=lambda x: -x[3])[:5]
-    lines += ["Most expensive: " + ", ".join(f"{s_} {c} {t:.0f} s" for s_, c, _, t in per) + "."]
+    lines += ["Most expensive (CPU, Python and ngspice): " + ", ".join(f"{s_} {c} {t:.0f} s" for s_, c, _, t in per) + "."]
     if bad:
         lines += ["", "## Failed rows", ""] + [f"- {R.fmt(r)}" for r in bad]
     REPORT.write_text("\n".join(lines) + "\n")

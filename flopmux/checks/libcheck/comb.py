@@ -16,7 +16,9 @@ input's source over the edge / VDD, the largest over the states. The edge window
 where the output must have settled (the charge after that is leakage).
 """
 from __future__ import annotations
+import functools
 import random
+from concurrent.futures import ThreadPoolExecutor
 from ...characterize import definitions as D
 from ...names import CORNERS, parse_corner
 from . import expr, states as S
@@ -33,17 +35,23 @@ def _proc(corner_name):
     return (CORNERS.get(corner_name) or parse_corner(corner_name)).process
 
 
+# arcs and capacitance scans of one cell run this many at once (threads, each waiting on its ngspice process;
+# every task draws from a random.Random of its own, so the rows do not depend on the order they finish in)
+PARALLEL = 4
+
+
 def arc_rows(spec, netlist, corner_name, cell, hints, workdir):
-    rows, arcs = [], {}
+    arcs = {}
     for out, inp, sense in S.comb_arcs(spec):
         arcs.setdefault((out, inp), []).append(sense)
-    for (out, inp), senses in arcs.items():
-        rows += _arc(spec, netlist, corner_name, cell, out, inp, senses, hints, workdir)
+    tasks = [functools.partial(_arc, spec, netlist, corner_name, cell, out, inp, senses, hints, workdir)
+             for (out, inp), senses in arcs.items()]
     if not S.stored(spec):
-        for inp in dict.fromkeys(i for _, i in arcs):
-            rows += _cap_scan(spec, netlist, corner_name, cell, inp, [(o, s) for (o, i), ss in arcs.items()
-                                                                       if i == inp for s in ss], hints, workdir)
-    return rows
+        tasks += [functools.partial(_cap_scan, spec, netlist, corner_name, cell, inp,
+                                    [(o, s) for (o, i), ss in arcs.items() if i == inp for s in ss], hints, workdir)
+                  for inp in dict.fromkeys(i for _, i in arcs)]
+    with ThreadPoolExecutor(PARALLEL) as ex:
+        return [r for rs in ex.map(lambda f: f(), tasks) for r in rs]
 
 
 def _lib_group(cell, out, inp, sense, ttype="combinational"):
