@@ -62,18 +62,24 @@ def _drop_first(text, model):
     return "\n".join(lines[:i] + lines[i + 1:]) + "\n"
 
 
+def _gate_on_rail(text, pick):
+    """The first device line (X<n> drain gate source bulk model ...) that pick(words) selects gets its gate on the
+    rail that turns it on: a pfet's on VGND, an nfet's on VPWR."""
+    lines = text.splitlines()
+    for k, l in enumerate(lines):
+        w = l.split()
+        if l.startswith("X") and pick(w):
+            w[2] = "VGND" if "pfet" in w[5] else "VPWR"
+            lines[k] = " ".join(w)
+            return "\n".join(lines) + "\n"
+    raise AssertionError("no such device")
+
+
 def _stuck_on(text, en):
     """The n device of the tri-state stack switched by `en` (gate en, its other terminal not a gate anywhere,
     unlike the enable inverter's output) gets its gate on VPWR: that side's pull-down is never released."""
-    lines = text.splitlines()
-    gates = {l.split()[2] for l in lines if l.startswith("X")}
-    for k, l in enumerate(lines):
-        w = l.split()
-        if l.startswith("X") and "nfet" in l and w[2] == en and not ({w[1], w[3]} - {"VGND"}) & gates:
-            w[2] = "VPWR"
-            lines[k] = " ".join(w)
-            return "\n".join(lines) + "\n"
-    raise AssertionError(f"no stack device on {en}")
+    gates = {l.split()[2] for l in text.splitlines() if l.startswith("X")}
+    return _gate_on_rail(text, lambda w: "nfet" in w[5] and w[2] == en and not ({w[1], w[3]} - {"VGND"}) & gates)
 
 
 DAMAGE = {
@@ -113,19 +119,6 @@ def test_damaged_netlist_fails(netlists, damage, corner, tmp_path):
 
 
 # ------------------------------------------------------------------ static supply current
-def _gate_on_rail(text, pick):
-    """The first device line (X<n> drain gate source bulk model ...) that pick(words) selects gets its gate on the
-    rail that turns it on: a pfet's on VGND, an nfet's on VPWR."""
-    lines = text.splitlines()
-    for k, l in enumerate(lines):
-        w = l.split()
-        if l.startswith("X") and pick(w):
-            w[2] = "VGND" if "pfet" in w[5] else "VPWR"
-            lines[k] = " ".join(w)
-            return "\n".join(lines) + "\n"
-    raise AssertionError("no such device")
-
-
 # a transistor stuck on whose crowbar current leaves every output level right at every Liberty corner (measured:
 # 7.7e4 to 3.1e5 nW in the states that fail, against a limit of ~60 nW): the single inverter's pfet (its output low
 # against it: 0.65 um nfet, 1 um hvt pfet), the input stage's pfet of buf_2 (the output stage restores the level),
